@@ -1,0 +1,42 @@
+# gmc_bpf build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CELLS := nauta_ota input_coupler opamp rail_driver divider soft_start trim_ladder bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/gmc_bpf.toml
+
+.PHONY: all netlists logic test signoff check drift clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on some failures, so the netlist itself is checked
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/netlist $< > build/netlist/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no subcircuit $* in $@"; exit 1; }
+
+logic: build/qtrim.vvp
+
+build/qtrim.vvp: rtl/qtrim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: test signoff
+
+# trim at 27 C and 3.3 V, then Q and gain at both ends of the temperature range
+drift: all
+	signoff sim $(CONFIG) trim --corner tt --at temp=-20,27,85
+
+clean:
+	rm -rf build

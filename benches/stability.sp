@@ -1,0 +1,58 @@
+gmc_bpf regulator stability
+.include fixture.spice
+
+Vsupply vdd 0 {vdd}
+Vlogic vccd 0 {vccd}
+Vtune vtune_source 0 {vtune_v}
+Vin drive 0 dc 0 ac 0
+xcode sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
++ sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vccd 0 code_select code={code}
+
+.control
+* keep the corner's logic supply
+op
+let vccd_corner = v(vccd)
+set vccd_level = $&vccd_corner
+
+* code -1 stands for vccd at 0, with no switch on
+foreach vt 1.2 1.8
+  foreach code 0 15 -1
+    if $code < 0
+      alterparam vccd=0
+      alterparam code=8
+    else
+      alterparam vccd=$vccd_level
+      alterparam code=$code
+    end
+    alterparam vtune_v=$vt
+
+    * operating point and follower gate
+    alterparam probe_tune_v=0 probe_tune_i=0 probe_aux_v=0 probe_aux_i=0 rail_tune_ac=0 rail_aux_ac=0
+    reset
+    op
+    echo condition {$vt} {$code}
+    print v(rail_tune) v(rail_aux) v(xdut.xreg_tune.drive) v(xdut.xreg_aux.drive)
+    wrdata stability_{$vt}_{$code}_op.txt v(rail_tune) v(rail_aux) v(xdut.xreg_tune.drive) v(xdut.xreg_aux.drive)
+
+    * voltage and current injection in each loop
+    foreach loop tune aux
+      alterparam probe_{$loop}_v=1
+      reset
+      ac dec 20 1e3 1e9
+      wrdata stability_{$vt}_{$code}_{$loop}_v.txt v(xdut.xreg_{$loop}.amp_out) v(xdut.xreg_{$loop}.drive)
+      alterparam probe_{$loop}_v=0
+      alterparam probe_{$loop}_i=1
+      reset
+      ac dec 20 1e3 1e9
+      wrdata stability_{$vt}_{$code}_{$loop}_i.txt i(v.xdut.xreg_{$loop}.vprobe)
+      alterparam probe_{$loop}_i=0
+      alterparam rail_{$loop}_ac=1
+      reset
+      ac dec 20 1e3 1e9
+      wrdata stability_{$vt}_{$code}_{$loop}_z.txt v(rail_{$loop})
+      alterparam rail_{$loop}_ac=0
+    end
+  end
+end
+.endc
+.end

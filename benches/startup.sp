@@ -1,0 +1,31 @@
+gmc_bpf start-up from a supply ramp
+.include fixture.spice
+
+.param ramp=10u logic=1
+Vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+Vlogic vccd 0 pwl(0 0 {ramp} {vccd*logic})
+Vtune vtune_source 0 1.8
+Vin drive 0 dc 0
+xcode sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
++ sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vccd 0 code_select code=15
+
+.control
+save rail_tune rail_aux vdd
+
+* supply ramps with code 15, then 10 us with vccd held at 0
+foreach case 1 10 100 0
+  if $case > 0
+    alterparam ramp={$case}e-6
+    alterparam logic=1
+    let stop = $case * 1e-6 + 40e-6
+  else
+    alterparam ramp=10e-6
+    alterparam logic=0
+    let stop = 50e-6
+  end
+  reset
+  tran 20n $&stop
+  wrdata startup_{$case}.txt v(rail_tune) v(rail_aux) v(vdd)
+end
+.endc
+.end

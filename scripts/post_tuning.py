@@ -1,0 +1,34 @@
+"""f0 at both ends of the tuning pin, from the tuning bench's sweeps."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+
+def response(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3:
+        raise ValueError(f"{path}: expected frequency, real and imaginary columns")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    for point, figure in (("1.2", "f0_low_mhz"), ("1.8", "f0_high_mhz")):
+        found = measure.resonance(*response(folder / f"tuning_{point}.txt"))
+        print(f"{figure} = {found['f0'] / 1e6:.3f}")
+        label = figure.split("_")[1]
+        print(f"q_{label} = {found['q']:.3f}")
+        print(f"gain_{label}_db = {found['gain_db']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, KeyError) as error:
+        print(f"post_tuning: {error}", file=sys.stderr)
+        sys.exit(1)

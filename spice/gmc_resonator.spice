@@ -1,0 +1,50 @@
+* Gm-C resonator core
+
+.subckt gmc_resonator in_p in_n out_p out_n rail_tune rail_aux vss
+
+* OTA_a, node 1 to node 2, 8 units
+xota_a1 out_p out_n node2_p node2_n rail_tune rail_aux vss nauta_ota
+xota_a2 out_p out_n node2_p node2_n rail_tune rail_aux vss nauta_ota
+xota_a3 out_p out_n node2_p node2_n rail_tune rail_aux vss nauta_ota
+xota_a4 out_p out_n node2_p node2_n rail_tune rail_aux vss nauta_ota
+xota_a5 out_p out_n node2_p node2_n rail_tune rail_aux vss nauta_ota
+xota_a6 out_p out_n node2_p node2_n rail_tune rail_aux vss nauta_ota
+xota_a7 out_p out_n node2_p node2_n rail_tune rail_aux vss nauta_ota
+xota_a8 out_p out_n node2_p node2_n rail_tune rail_aux vss nauta_ota
+
+* OTA_b, node 2 back to node 1, inputs crossed, 8 units
+xota_b1 node2_n node2_p out_p out_n rail_tune rail_aux vss nauta_ota
+xota_b2 node2_n node2_p out_p out_n rail_tune rail_aux vss nauta_ota
+xota_b3 node2_n node2_p out_p out_n rail_tune rail_aux vss nauta_ota
+xota_b4 node2_n node2_p out_p out_n rail_tune rail_aux vss nauta_ota
+xota_b5 node2_n node2_p out_p out_n rail_tune rail_aux vss nauta_ota
+xota_b6 node2_n node2_p out_p out_n rail_tune rail_aux vss nauta_ota
+xota_b7 node2_n node2_p out_p out_n rail_tune rail_aux vss nauta_ota
+xota_b8 node2_n node2_p out_p out_n rail_tune rail_aux vss nauta_ota
+
+* gm1, input to node 1, 4 units
+xgm1_1 in_p in_n out_p out_n rail_tune rail_aux vss nauta_ota
+xgm1_2 in_p in_n out_p out_n rail_tune rail_aux vss nauta_ota
+xgm1_3 in_p in_n out_p out_n rail_tune rail_aux vss nauta_ota
+xgm1_4 in_p in_n out_p out_n rail_tune rail_aux vss nauta_ota
+
+* gm2, self-loaded damping, 1 unit
+xgm2 out_p out_n out_p out_n rail_tune rail_aux vss nauta_ota
+
+* C1, 1 x 8 um a side, 0.134 pF; node 1 carries the gm1, gm2 and load parasitics
+xc1p1 out_p vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+xc1n1 out_n vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+
+* C2, 2 x 12 um a side, 0.594 pF; larger than C1 so the node totals match
+xc2p1 node2_p vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+xc2p2 node2_p vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+xc2n1 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+xc2n2 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+
+* estimated wire load, straps across the 200 um array plus the output route
+Cwire_out_p out_p vss 30f
+Cwire_out_n out_n vss 30f
+Cwire_node2_p node2_p vss 25f
+Cwire_node2_n node2_n vss 25f
+
+.ends gmc_resonator

@@ -1,0 +1,116 @@
+"""Post scripts of the deck benches on written records with known answers."""
+
+import numpy as np
+import pytest
+
+import measure
+import post_stability
+import post_startup
+import post_tuning
+from test_measure import bandpass, tian_runs
+
+
+def figures(capsys):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in capsys.readouterr().out.splitlines() if "=" in line)}
+
+
+def write_complex(path, freq, vector):
+    np.savetxt(path, np.column_stack([freq, vector.real, vector.imag]))
+
+
+# tuning
+def test_tuning_reads_both_ends(tmp_path, monkeypatch, capsys):
+    freq = np.linspace(60e6, 400e6, 681)
+    write_complex(tmp_path / "tuning_1.2.txt", freq, bandpass(freq, f0=170e6))
+    write_complex(tmp_path / "tuning_1.8.txt", freq, bandpass(freq, f0=240e6, k=2))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post_tuning.main()
+    found = figures(capsys)
+    assert found["f0_low_mhz"] == pytest.approx(170, abs=0.05)
+    assert found["f0_high_mhz"] == pytest.approx(240, abs=0.05)
+    assert found["gain_high_db"] == pytest.approx(6.02, abs=0.02)
+
+
+def test_tuning_fails_on_a_missing_record(tmp_path, monkeypatch):
+    freq = np.linspace(60e6, 400e6, 681)
+    write_complex(tmp_path / "tuning_1.2.txt", freq, bandpass(freq, f0=170e6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(OSError):
+        post_tuning.main()
+
+
+# stability
+def stability_records(folder, poles):
+    freq = np.logspace(3, 9, 121)
+    for index, (vtune, code) in enumerate([(v, c) for v in ("1.2", "1.8") for c in ("0", "15", "-1")]):
+        np.savetxt(folder / f"stability_{vtune}_{code}_op.txt", [[0, 1.5, 0, 1.47, 0, 2.3 + index * 0.01, 0, 2.2]])
+        for loop in ("tune", "aux"):
+            v_amp, v_drive, i_return, _ = tian_runs(freq, a0=1000.0, pole=1e4, r_out=1e3,
+                                                   r_load=1e3, c_load=1 / (2 * np.pi * 1e3 * poles[loop][index]))
+            stem = folder / f"stability_{vtune}_{code}_{loop}"
+            columns = np.column_stack([freq, v_amp.real, v_amp.imag, freq, v_drive.real, v_drive.imag])
+            np.savetxt(f"{stem}_v.txt", columns)
+            np.savetxt(f"{stem}_i.txt", np.column_stack([freq, i_return.real, i_return.imag]))
+            np.savetxt(f"{stem}_z.txt", np.column_stack([freq, np.full(freq.size, 10.0 + index), np.zeros(freq.size)]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stability_takes_the_worst_condition_in_either_order(tmp_path, monkeypatch, capsys, order):
+    tune = [2e7, 4e7, 8e7, 1.6e8, 3.2e8, 6.4e8][::order]
+    aux = [6.4e8, 3.2e8, 1.6e8, 8e7, 4e7, 2e7][::order]
+    stability_records(tmp_path, {"tune": tune, "aux": aux})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post_stability.main()
+    found = figures(capsys)
+
+    # the slowest second pole sets the worst margin of each loop
+    freq = np.logspace(3, 9, 121)
+    *_, expected = tian_runs(freq, a0=1000.0, pole=1e4, r_out=1e3, r_load=1e3, c_load=1 / (2 * np.pi * 1e3 * 2e7))
+    worst, _ = measure.phase_margin(freq, expected)
+    assert found["pm_tune_deg"] == pytest.approx(worst, abs=0.5)
+    assert found["pm_aux_deg"] == pytest.approx(worst, abs=0.5)
+    assert found["pm_tune_deg"] < found["pm_tune_1p8_off_deg" if order == 1 else "pm_tune_1p2_c0_deg"]
+    assert found["z_tune_2mhz_ohm"] == pytest.approx(14.0)
+    assert found["gate_tune_v"] == pytest.approx(2.35)
+
+
+def test_stability_fails_on_a_missing_run(tmp_path, monkeypatch):
+    stability_records(tmp_path, {"tune": [2e7] * 6, "aux": [2e7] * 6})
+    (tmp_path / "stability_1.8_15_aux_i.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(OSError):
+        post_stability.main()
+
+
+# start-up
+def startup_records(folder, taus):
+    for case, tau in taus.items():
+        ramp = post_startup.CASES[case]
+        time = np.linspace(0, ramp + 40e-6, 40001)
+        start = 0.9 * ramp
+        tune = 1.8 * (1 - np.exp(-np.maximum(time - start, 0) / tau))
+        aux = 1.76 * (1 - np.exp(-np.maximum(time - start, 0) / (tau / 2)))
+        aux = aux + 0.05 * np.exp(-((time - start - 2e-6) / 0.3e-6) ** 2)
+        vdd = np.minimum(time / ramp, 1) * 3.3
+        np.savetxt(folder / f"startup_{case}.txt", np.column_stack([time, tune, time, aux, time, vdd]))
+
+
+@pytest.mark.parametrize("slow", ["1", "100"])
+def test_startup_takes_the_slowest_case(tmp_path, monkeypatch, capsys, slow):
+    taus = {case: 1e-6 for case in post_startup.CASES}
+    taus[slow] = 3e-6
+    startup_records(tmp_path, taus)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post_startup.main()
+    found = figures(capsys)
+    assert found["settle_us"] == pytest.approx(3 * np.log(100), rel=2e-3)
+    assert found["rail_peak_v"] > 1.76
+
+
+def test_startup_fails_on_a_garbled_record(tmp_path, monkeypatch):
+    startup_records(tmp_path, {case: 1e-6 for case in post_startup.CASES})
+    (tmp_path / "startup_10.txt").write_text("0 1.0 0\n1e-6 garbled 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        post_startup.main()

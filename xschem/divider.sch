@@ -1,0 +1,83 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Resistor divider, taps at 2/3 and 1/3} 0 -120 0 0 0.5 0.5 {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=top}
+C {opin.sym} -200 40 0 0 {name=p2 lab=tap_hi}
+C {opin.sym} -200 80 0 0 {name=p3 lab=tap_lo}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=R1
+W=2
+L=125
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 70 0 0 {name=l100 sig_type=std_logic lab=top}
+C {lab_pin.sym} 200 130 0 0 {name=l101 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 180 100 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {matched unit, 0.2 % ratio} 240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 100 0 0 {name=R2
+W=2
+L=125
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 560 70 0 0 {name=l103 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 560 130 0 0 {name=l104 sig_type=std_logic lab=tap_hi}
+C {lab_pin.sym} 540 100 0 0 {name=l105 sig_type=std_logic lab=vss}
+T {matched unit, 0.2 % ratio} 600 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 100 0 0 {name=R3
+W=2
+L=125
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 920 70 0 0 {name=l106 sig_type=std_logic lab=tap_hi}
+C {lab_pin.sym} 920 130 0 0 {name=l107 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 900 100 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {matched unit, 0.2 % ratio} 960 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 100 0 0 {name=R4
+W=2
+L=125
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1280 70 0 0 {name=l109 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1280 130 0 0 {name=l110 sig_type=std_logic lab=tap_lo}
+C {lab_pin.sym} 1260 100 0 0 {name=l111 sig_type=std_logic lab=vss}
+T {matched unit, 0.2 % ratio} 1320 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1640 100 0 0 {name=R5
+W=2
+L=125
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1640 70 0 0 {name=l112 sig_type=std_logic lab=tap_lo}
+C {lab_pin.sym} 1640 130 0 0 {name=l113 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 1620 100 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {matched unit, 0.2 % ratio} 1680 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 100 0 0 {name=R6
+W=2
+L=125
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2000 70 0 0 {name=l115 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 2000 130 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 100 0 0 {name=l117 sig_type=std_logic lab=vss}
+T {matched unit, 0.2 % ratio} 2040 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 340 0 0 {name=C1 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 310 0 0 {name=l118 sig_type=std_logic lab=top}
+C {lab_pin.sym} 200 370 0 0 {name=l119 sig_type=std_logic lab=tap_hi}
+T {flat division well above the loop crossover} 240 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 340 0 0 {name=C2 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 310 0 0 {name=l120 sig_type=std_logic lab=tap_hi}
+C {lab_pin.sym} 560 370 0 0 {name=l121 sig_type=std_logic lab=tap_lo}
+T {flat division well above the loop crossover} 600 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 340 0 0 {name=C3 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {lab_pin.sym} 920 310 0 0 {name=l122 sig_type=std_logic lab=tap_lo}
+C {lab_pin.sym} 920 370 0 0 {name=l123 sig_type=std_logic lab=vss}
+T {flat division well above the loop crossover} 960 380 0 0 0.2 0.2 {}
