@@ -47,7 +47,7 @@ def main():
         # gain from the pads and output noise at 200 MHz
         session.run("ac lin 1 200e6 200e6")
         gain = session.value("abs((v(outp) - v(outn)) / (v(inp) - v(inn)))")
-        session.run("noise v(outp,outn) vin lin 1 200e6 200e6 1", "setplot noise1")
+        session.run("noise v(outp,outn) vin lin 1 200e6 200e6 1")
         printed = session.run("print all")
         total = session.value("onoise_spectrum")
     finally:

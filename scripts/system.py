@@ -7,7 +7,7 @@ import numpy as np
 
 import measure
 import search
-from session import Session, SimulationError, environment, write_deck
+from session import ROOT, Session, SimulationError, environment, write_deck
 from trim import Filter, log, report, trim
 
 RAMP = 1e-6
@@ -25,7 +25,7 @@ POINTS_PER_CYCLE = 20
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.10e} {value:.6g}" for time, value in points) + ")"
 
 
 def levels(edges, high):
@@ -94,7 +94,9 @@ def main():
 
     # power up, load the code through qtrim, then send the tone
     log(f"power-up with code {code} loaded through qtrim, vtune {vtune:.4f} V")
-    body = ".include $ROOT/spice/qtrim_link.spice\n" + deck_body(vdd, vccd, vtune, code)
+    # the link names its logic image by $ROOT, which ngspice itself does not expand
+    link = (ROOT / "spice" / "qtrim_link.spice").read_text()
+    body = link + "\n" + deck_body(vdd, vccd, vtune, code)
     deck = write_deck(folder, "system.sp", "gmc_bpf whole circuit in time", body)
     session = Session(deck, folder / "system.log")
     stop = TONE_START + TONE_CYCLES / F0

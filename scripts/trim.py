@@ -126,10 +126,9 @@ def trim(filter_, corner_vdd):
     repeat_q = filter_.response()["q"]
     repeat_offset = filter_.offset()
     filter_.set(temp=None, vdd=corner_vdd, vtune_v=vtune)
-    return {
+    figures = {
         "q": found["q"],
         "gain_db": found["gain_db"],
-        "code": code,
         "vtune_v": vtune,
         "f0_mhz": found["f0"] / 1e6,
         "trim_q": trim_q,
@@ -137,8 +136,10 @@ def trim(filter_, corner_vdd):
         "trim_offset_uv": trim_offset * 1e6,
         "repeat_offset_uv": repeat_offset * 1e6,
         "repeat_q_change": abs(repeat_q - trim_q),
-        "ac_runs": filter_.evaluations,
     }
+    figures = {name: float(value) for name, value in figures.items()}
+    figures.update(code=int(code), ac_runs=filter_.evaluations)
+    return figures
 
 
 def report(figures):
