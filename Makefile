@@ -7,7 +7,7 @@ CELLS := nauta_ota input_coupler opamp rail_driver divider soft_start trim_ladde
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/gmc_bpf.toml
 
-.PHONY: all netlists logic test signoff check drift clean
+.PHONY: all netlists logic test signoff check drift plots clean
 
 all: netlists logic
 
@@ -37,6 +37,12 @@ check: test signoff
 # trim at 27 C and 3.3 V, then Q and gain at both ends of the temperature range
 drift: all
 	signoff sim $(CONFIG) trim --corner tt --at temp=-20,27,85
+
+# datasheet figure from the tuning and trim benches at tt
+plots: all
+	signoff sim $(CONFIG) tuning --corner tt
+	signoff sim $(CONFIG) trim --corner tt --samples 0
+	$(PYTHON) scripts/plot_response.py
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ foreach vt 1.2 1.8
   reset
   op
   print v(vtune) v(rail_tune) v(rail_aux) v(xdut.ref_tune) v(xdut.fb_tune) v(xdut.ref_aux) v(xdut.fb_aux)
-  ac lin 681 60e6 400e6
+  ac dec 400 10e6 600e6
   let response = (v(outp) - v(outn)) / (v(inp) - v(inn))
   wrdata tuning_{$vt}.txt response
 end

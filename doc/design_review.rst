@@ -84,6 +84,8 @@ that covers it. The figures that close each row are in the README's table of res
    * - With vccd at 0 no trim switch is on, and a megohm default resistor with the op-amp input
        capacitance puts a pole near 0.5 MHz into a loop that crosses near 10 MHz.
      - high
-     - The default path from the tap output to tap 8 is fast enough to keep the feedback pole near
-       or above 50 MHz, and the stability bench runs a case with vccd at 0.
-     - stability bench (pm_aux_deg includes the vccd = 0 case)
+     - The ladder division is made flat in frequency by MIM capacitors joined at tap 8 and a small
+       MIM from rail_aux to the tap output. The 100 kohm default resistor to tap 8 is bypassed by a
+       MIM, so with no switch on the tap still follows rail_aux above 1 MHz. The stability bench runs
+       a case with vccd at 0 at vtune 1.2 and 1.8 V.
+     - stability bench (pm_aux_deg is the worst over codes 0, 15 and vccd at 0)

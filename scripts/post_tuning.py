@@ -19,10 +19,11 @@ def response(path):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     for point, figure in (("1.2", "f0_low_mhz"), ("1.8", "f0_high_mhz")):
-        found = measure.resonance(*response(folder / f"tuning_{point}.txt"))
+        found = measure.resonance(*response(folder / f"tuning_{point}.txt"), need_q=False)
         print(f"{figure} = {found['f0'] / 1e6:.3f}")
         label = figure.split("_")[1]
-        print(f"q_{label} = {found['q']:.3f}")
+        if found["q"] is not None:
+            print(f"q_{label} = {found['q']:.3f}")
         print(f"gain_{label}_db = {found['gain_db']:.3f}")
 
 

@@ -21,7 +21,7 @@ def write_complex(path, freq, vector):
 
 # tuning
 def test_tuning_reads_both_ends(tmp_path, monkeypatch, capsys):
-    freq = np.linspace(60e6, 400e6, 681)
+    freq = np.logspace(7, np.log10(6e8), 711)
     write_complex(tmp_path / "tuning_1.2.txt", freq, bandpass(freq, f0=170e6))
     write_complex(tmp_path / "tuning_1.8.txt", freq, bandpass(freq, f0=240e6, k=2))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -81,3 +81,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 920 340 0 0 {name=C3 model=cap_mim_m3_1 W=39 L
 C {lab_pin.sym} 920 310 0 0 {name=l122 sig_type=std_logic lab=tap_lo}
 C {lab_pin.sym} 920 370 0 0 {name=l123 sig_type=std_logic lab=vss}
 T {flat division well above the loop crossover} 960 380 0 0 0.2 0.2 {}
+C {capa.sym} 1280 340 0 0 {name=Cwire_hi
+m=1
+value=15f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1280 310 0 0 {name=l130 sig_type=std_logic lab=tap_hi}
+C {lab_pin.sym} 1280 370 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {estimated wire load, tap to op-amp input} 1320 380 0 0 0.2 0.2 {}
+C {capa.sym} 1640 340 0 0 {name=Cwire_lo
+m=1
+value=15f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1640 310 0 0 {name=l132 sig_type=std_logic lab=tap_lo}
+C {lab_pin.sym} 1640 370 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {estimated wire load, tap to op-amp input} 1680 380 0 0 0.2 0.2 {}

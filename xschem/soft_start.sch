@@ -215,25 +215,16 @@ C {lab_pin.sym} 1620 580 0 0 {name=l152 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1660 550 2 0 {name=l153 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 580 2 0 {name=l154 sig_type=std_logic lab=vdd}
 T {buffer inverter} 1680 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 580 0 0 {name=MN3
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
+C {sky130_fd_pr/res_high_po.sym} 2000 580 0 0 {name=RH
+W=0.35
+L=200
+model=res_high_po
 spiceprefix=X
-}
-C {lab_pin.sym} 2020 550 2 0 {name=l155 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1980 580 0 0 {name=l156 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 2020 610 2 0 {name=l157 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2020 580 2 0 {name=l158 sig_type=std_logic lab=vss}
-T {buffer inverter} 2040 620 0 0 0.2 0.2 {}
+mult=1}
+C {lab_pin.sym} 2000 550 0 0 {name=l155 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2000 610 0 0 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 580 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {pull-down in place of an NMOS, whose kit noise model goes NaN when fully on} 2040 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 820 0 0 {name=MP3
 W=2
 L=1
