@@ -3,8 +3,6 @@
 import os
 import sys
 
-import numpy as np
-
 import measure
 import search
 from session import Session, SimulationError, environment, write_deck
@@ -19,12 +17,12 @@ CODES = range(16)
 SEARCH_COUNT = 24
 
 DECK_BODY = """
-.param tone1=0 tone2=0 tone_delay=0
+.param tone1=0 tone2=0
 Vsupply vdd 0 {vdd}
 Vlogic vccd 0 {vccd}
 Vtune vtune_source 0 {vtune_v}
-Vin drive tone_mid dc 0 ac {in_ac} sin(0 {tone1} 200e6 {tone_delay})
-Vin2 tone_mid 0 dc 0 sin(0 {tone2} 202e6 {tone_delay})
+Vin drive tone_mid dc 0 ac {in_ac} sin(0 {tone1} 200e6)
+Vin2 tone_mid 0 dc 0 sin(0 {tone2} 202e6)
 xcode sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
 + sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vccd 0 code_select code={code}
 """

@@ -90,7 +90,6 @@ def two_pole(freq, a0=1000.0, p1=1e4, p2=2e7):
 def test_phase_margin_two_pole():
     freq = np.logspace(2, 10, 2001)
     margin, crossover = measure.phase_margin(freq, two_pole(freq))
-    s = 2j * np.pi * crossover
     exact = 180 + np.degrees(np.angle(two_pole(np.array([crossover]))[0]))
     assert abs(two_pole(np.array([crossover]))[0]) == pytest.approx(1, rel=2e-2)
     assert margin == pytest.approx(exact, abs=0.3)

@@ -31,7 +31,9 @@ inverters reject it. A 4-bit trim register (qtrim, on the 1.8 V logic supply) se
 Every figure below comes from the schematic (no block is drawn yet) in one run of
 `signoff run signoff/gmc_bpf.toml` on commit 61a8c40, on 2026-12-23, which ended SIGNOFF OPEN.
 Q and gain are taken after trim at 27 C and 3.3 V, with vtune alone retuned to f0 = 200 MHz at the
-corner. Mismatch figures are the worst of 10 fixed-seed samples at tt.
+corner. Mismatch figures are the worst of 10 fixed-seed samples at tt. The trim bench repeats
+the trim point after the corner step, and in every sample the output offset (up to 3.7 mV) and Q
+came back unchanged, so both steps saw one mismatch draw.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|

@@ -2,12 +2,14 @@
 
 Each entry is a design failure met while building gmc_bpf, with its cause and the fix. Figures
 name the run that made them and whether they come from the schematic, the model or an extracted
-layout.
+layout. Every figure here is from the schematic. Figures marked as block benches come from unit
+benches that were run while the blocks were designed, with ideal sources around the block. Those
+decks are not part of the project, so the sign-off benches are the ones to rerun.
 
 ## Resonator Q far above g/g2 with no trim
 
 With rail_aux equal to rail_tune (delta = 0) the typical core showed Q = 19.4 instead of the
-g/g2 = 8 that the unit ratios give (schematic, resonator AC bench at tt, ideal rails). The cause
+g/g2 = 8 that the unit ratios give (resonator block bench at tt, ideal rails). The cause
 is the drain-gate capacitance of the L = 1 um inverters, about 13 fF a unit, which adds excess
 phase around the gyrator and so acts as negative damping. The fix keeps the ratio design and
 moves the trim: Q = 8 needs delta of -1.5 to -2.3 % over the corners, so rail_aux sits just below
@@ -28,7 +30,7 @@ analysis.
 
 The whole analog top gives -40.4 dBc at tt for two 20 mV tones (schematic, im3 bench), inside the
 specification's -40 dBc but short of the -44 dBc design budget, and -38.3 dBc at ff_hot, which
-misses the stretch row. Runs of the resonator alone with ideal rails traced the cause. IM3 moves
+misses the stretch row. Resonator block benches with ideal rails traced the cause. IM3 moves
 2 dB per dB of tone level, so it is third order, and halving the time step moved it by 0.1 dB.
 At equal node swing it improves by 6 dB when Q halves. The gm1 gate and the input coupler carry
 only -89 dBc. A quasi-static fit of the unit's cubic coefficients predicts -46 dBc, so most of
@@ -46,7 +48,7 @@ of feedback bandwidth at ss_hot. A single string of step resistors shunted by on
 brought it to 52 MHz at 91 uA. The final ladder is made flat in frequency instead. Two MIM
 capacitors across the upper and lower parts, joined at tap 8, and a 0.17 pF MIM from rail_aux to
 the tap output keep the tap within 3 % of its DC ratio up to 50 MHz with a 0.3 pF load at every
-code and corner, at about 31 uA (ladder cell bench). Capacitors placed at the ends of the step
+code and corner, at about 31 uA (ladder block bench). Capacitors placed at the ends of the step
 string failed, because their current spread the taps through the fine string (code 15 fell 23 %
 by 50 MHz). The same flat response covers the case with vccd at 0, where the 100 kohm default
 resistor to tap 8 is bypassed by a MIM. Note that the feed capacitor is sized for the op-amp input
