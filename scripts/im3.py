@@ -1,12 +1,10 @@
 """Two-tone intermodulation of the whole analog top, after trim."""
 
 import os
-import sys
 
 import measure
-import search
-from session import SimulationError, environment
-from trim import Filter, log, report, trim
+from session import environment
+from trim import Filter, log, report, run_bench, trim
 
 TONE_PEAK = 0.02
 F1, F2 = 200e6, 202e6
@@ -49,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, search.SearchError, ValueError, KeyError, OSError) as error:
-        print(f"im3: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("im3", main)

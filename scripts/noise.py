@@ -3,12 +3,10 @@
 import math
 import os
 import re
-import sys
 
 import measure
-import search
-from session import SimulationError, environment
-from trim import Filter, log, report, trim
+from session import environment
+from trim import Filter, log, report, run_bench, trim
 
 BENCH_PARTS = ("rsource", "rtune", "xcode")
 RAIL_PARTS = ("xdut.xbias.", "xdut.xdiv_pin.", "xdut.xsoft.", "xdut.xreg_tune.",
@@ -70,8 +68,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, search.SearchError, ValueError, KeyError, OSError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("noise", main)

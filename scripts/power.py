@@ -1,11 +1,9 @@
 """Supply power at the 200 MHz tuning, from a transient."""
 
 import os
-import sys
 
-import search
-from session import SimulationError, environment
-from trim import Filter, log, report, trim
+from session import environment
+from trim import Filter, log, report, run_bench, trim
 
 SETTLE = 1e-6
 SPAN = 1e-6
@@ -37,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, search.SearchError, ValueError, KeyError, OSError) as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("power", main)

@@ -1,14 +1,12 @@
 """The whole circuit in time: trim loaded through qtrim's pins, then a 200 MHz tone."""
 
 import os
-import sys
 
 import numpy as np
 
 import measure
-import search
-from session import ROOT, Session, SimulationError, environment, write_deck
-from trim import Filter, log, report, trim
+from session import ROOT, Session, environment, write_deck
+from trim import Filter, log, report, run_bench, trim
 
 RAMP = 1e-6
 RESET_EDGES = (1.1e-6, 1.3e-6, 1.6e-6)
@@ -127,8 +125,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, search.SearchError, ValueError, KeyError, OSError) as error:
-        print(f"system: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("system", main)

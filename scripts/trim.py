@@ -145,6 +145,15 @@ def report(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def run_bench(name, main):
+    """Run a command bench, exiting non-zero with one line when any step fails."""
+    try:
+        main()
+    except (SimulationError, search.SearchError, ValueError, KeyError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def main():
     _, _, folder = environment()
     filter_ = Filter(folder)
@@ -155,8 +164,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, search.SearchError, ValueError, KeyError, OSError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("trim", main)
