@@ -6,10 +6,12 @@ PYTHON ?= python3
 CELLS := nauta_ota input_coupler opamp rail_driver divider soft_start trim_ladder bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/gmc_bpf.toml
+CORE_CONFIG := signoff/gmc_resonator.toml
+CROSSINGS := benches/crossings.toml
 
-.PHONY: all netlists logic test signoff check drift plots clean
+.PHONY: all netlists logic layout test signoff check drift crossings mismatch plots clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -30,19 +32,30 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 check: test signoff
 
 # trim at 27 C and 3.3 V, then Q and gain at both ends of the temperature range
 drift: all
-	signoff sim $(CONFIG) trim --corner tt --at temp=-20,27,85
+	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0 \
+		--out build/signoff/drift
+
+# each block's shortest bench where the ranges cross, outside CI
+crossings: all
+	signoff sim $(CROSSINGS) tuning stability startup trim --samples 0 --out build/signoff/crossings \
+		--corner ff_cold,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
+
+# trim of 100 mismatch samples at tt, outside CI
+mismatch: all
+	signoff sim $(CONFIG) trim --corner tt --samples 100 --out build/signoff/mismatch
 
 # datasheet figure from the tuning and trim benches at tt
 plots: all
 	signoff sim $(CONFIG) tuning --corner tt
 	signoff sim $(CONFIG) trim --corner tt --samples 0
-	$(PYTHON) scripts/plot_response.py
+	$(PYTHON) doc/figures/plot_response.py
 
 clean:
 	rm -rf build

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reviewers who had no part in it and worked
-concrete cases through it by hand. A second review of the plan added the last two rows. Each
-row gives the failing case, its severity, the fix or the reason for none, and the bench or run
-that covers it. The figures that close each row are in the README's table of results.
+concrete cases through it by hand. After the first cut, the changed plan was reviewed twice more
+in the same way: once for the first cut's findings and the layout, and once for the new unit
+sizing, the tracking offset generator and the trim ladder, by a reviewer who read only the
+requirements and the plan. Nothing was simulated in any review. Each row gives the failing case,
+its severity, the fix or the reason for none, and the bench or run that covers it. The figures
+that close each row are in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -89,3 +92,80 @@ that covers it. The figures that close each row are in the README's table of res
        MIM, so with no switch on the tap still follows rail_aux above 1 MHz. The stability bench runs
        a case with vccd at 0 at vtune 1.2 and 1.8 V.
      - stability bench (pm_aux_deg is the worst over codes 0, 15 and vccd at 0)
+   * - IM3 of -44 dBc at tt is out of reach by MIM alone within 9 mW. The total is -40.4 dBc
+       with a static cubic term near -46 dBc, and f0_high at ss_hot allows only about 12 % more
+       node capacitance.
+     - high
+     - The static, capacitance and rail parts are split by block runs first, then the levers are
+       traded (MIM share, INV3 to INV6 sizing, node 2 scaling, INV1 and INV2 length) for
+       -42 dBc at tt and -40 dBc at every corner within 9.5 mW.
+     - im3 bench at every corner, the block runs in the design notes
+   * - A replica-threshold node at the foot of the shared rail divider sets rail_tune to
+       vtune - V_R/2, so f0 at vtune 1.8 V falls to 42 to 150 MHz.
+     - high
+     - Loop A's divider stays on vss. The offset generator keeps the taps below 0.65 V and inside
+       op-amp B's input range.
+     - tuning bench (f0_tune_high), trim bench at every corner, drift run
+   * - Sixteen equal codes cannot hold 4 sigma of mismatch, since the spread is about 2.2 codes a
+       sigma without op-amp B and ten samples cannot show 4 sigma.
+     - high
+     - Op-amp offset at most 0.7 mV sigma, steps that grow toward both ends, the required delta
+       printed between codes, and a 100-sample run at tt outside CI.
+     - trim bench (q_trimmed_mismatch at every corner), make mismatch
+   * - No gain lever makes gain and Q reach their limits together. K spans -6.81 to -6.17 dB
+       over the corners, and a fifth full gm1 unit takes ss_hot over 14 dB.
+     - medium
+     - K raised by about 0.5 dB, and the limit that binds first recorded at each corner.
+     - trim bench (gain_f0) at every corner
+   * - A copy of the unit at each end of the array is live, so LVS counts 276 devices against 252
+       and the dummies draw current.
+     - medium
+     - A dummy cell of its own, each PMOS tied wholly to its well's rail and each NMOS wholly to
+       vss, so LVS drops it.
+     - lvs in the gmc_resonator configuration
+   * - Scaling the whole unit keeps its own g/C, so a 30 to 40 % MIM share drops f0 in proportion,
+       and f0_high at ss_hot falls from 246.6 to about 178 MHz at 35 %.
+     - high
+     - The MIM share is capped near 18 % at L = 1 um. A larger share needs a shorter L, traded in
+       one budget against the static cubic term and gm/go.
+     - core bench (core_f0_high) on the extracted core, tuning bench at ss_hot
+   * - Raising K by 0.5 dB raises the node swing and costs 1 dB of IM3, so the projection at tt
+       is -39.8 to -40.0 dBc against the -42 dBc target.
+     - high
+     - IM3 is budgeted with 2 dB per dB of K, and each lever gets an explicit share of the f0
+       margin. A missed target is recorded with three attempts.
+     - im3 bench at every corner after the gain change
+   * - Outer ladder steps of 0.30 to 0.65 % move Q by 0.74 to 1.61 a code, and a 4.2 % ladder
+       cannot hold 2.87 % of process spread plus 3 sigma of mismatch.
+     - high
+     - The offset generator follows process as well as temperature, so the ladder covers mainly
+       mismatch. Steps grow toward both ends, none moving Q by more than about 1.0.
+     - trim bench at every corner (kept code and required delta), make mismatch
+   * - An offset made wholly by a replica current over-corrects when hot, because the replica's
+       overdrive moves by -24 % and +30 % from 27 C while the needed offset moves by -18 % and
+       +4 %, which costs about 1.3 of Q at 85 C.
+     - high
+     - Only part of the offset comes from the replica current and the rest from the ladder ratio,
+       sized on drift measured at tt, ss and ff at -20, 27 and 85 C.
+     - make drift
+   * - The replica's trip-point current is g (V - Vtn - abs(Vtp)) / 8, a quarter of the value used
+       for sizing.
+     - low
+     - The replica is sized from a DC run.
+     - trim bench (required delta at code 8)
+   * - A tripled input coupler gives only +0.32 dB of K. Judged at Q = 8, the gain candidates hide
+       9.77 dB at Q 6.5 at ff_hot and 14 dB at Q 9.27 at ss_hot.
+     - medium
+     - The coupler-only lever is dropped. A fifth gm1 element of +0.55 to +0.9 dB is judged at the Q
+       that each corner has after trim.
+     - trim bench (gain_f0 with q) at every corner
+   * - Input noise at ff_hot is 29.3 nV/rtHz against the 27 nV/rtHz design target, and only a
+       larger gm1 closes it.
+     - medium
+     - The gain lever and the noise target are one decision.
+     - noise bench at every corner
+   * - Op-amp B's inputs sit at 0.397 V at vtune 1.2 V with 10 mV of rail error, and op-amp A's at
+       1.20 V at vtune 1.8 V, both at the edge of the stated input range.
+     - low
+     - The pair is shown to work at 0.39 and 1.21 V at ss_cold and 3.0 V.
+     - stability and startup benches at ss_cold

@@ -1,6 +1,5 @@
 * gmc_bpf analog top
 .include regulator.spice
-.include gmc_resonator.spice
 
 .subckt gmc_bpf inp inn outp outn vtune
 + sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8

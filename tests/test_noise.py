@@ -34,7 +34,7 @@ def test_device_powers_takes_totals_once():
 def test_regulator_share_of_known_contributions():
     powers = noise.device_powers(PRINTED)
     own = {name: power for name, power in powers.items() if not name.startswith(noise.BENCH_PARTS)}
-    share = noise.measure.noise_share(own, noise.RAIL_PARTS)
+    share = noise.filter_bench.noise_share(own, noise.RAIL_PARTS)
     assert share == pytest.approx(100 * 17 / 26)
 
 

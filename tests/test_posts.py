@@ -3,10 +3,10 @@
 import numpy as np
 import pytest
 
-import measure
-import post_stability
-import post_startup
-import post_tuning
+import filter_bench
+import stability
+import startup
+import tuning
 from test_measure import bandpass, tian_runs
 
 
@@ -25,7 +25,7 @@ def test_tuning_reads_both_ends(tmp_path, monkeypatch, capsys):
     write_complex(tmp_path / "tuning_1.2.txt", freq, bandpass(freq, f0=170e6))
     write_complex(tmp_path / "tuning_1.8.txt", freq, bandpass(freq, f0=240e6, k=2))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post_tuning.main()
+    tuning.main()
     found = figures(capsys)
     assert found["f0_low_mhz"] == pytest.approx(170, abs=0.05)
     assert found["f0_high_mhz"] == pytest.approx(240, abs=0.05)
@@ -37,7 +37,7 @@ def test_tuning_fails_on_a_missing_record(tmp_path, monkeypatch):
     write_complex(tmp_path / "tuning_1.2.txt", freq, bandpass(freq, f0=170e6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(OSError):
-        post_tuning.main()
+        tuning.main()
 
 
 # stability
@@ -61,13 +61,13 @@ def test_stability_takes_the_worst_condition_in_either_order(tmp_path, monkeypat
     aux = [6.4e8, 3.2e8, 1.6e8, 8e7, 4e7, 2e7][::order]
     stability_records(tmp_path, {"tune": tune, "aux": aux})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post_stability.main()
+    stability.main()
     found = figures(capsys)
 
     # the slowest second pole sets the worst margin of each loop
     freq = np.logspace(3, 9, 121)
     *_, expected = tian_runs(freq, a0=1000.0, pole=1e4, r_out=1e3, r_load=1e3, c_load=1 / (2 * np.pi * 1e3 * 2e7))
-    worst, _ = measure.phase_margin(freq, expected)
+    worst, _ = filter_bench.phase_margin(freq, expected)
     assert found["pm_tune_deg"] == pytest.approx(worst, abs=0.5)
     assert found["pm_aux_deg"] == pytest.approx(worst, abs=0.5)
     assert found["pm_tune_deg"] < found["pm_tune_1p8_off_deg" if order == 1 else "pm_tune_1p2_c0_deg"]
@@ -80,13 +80,13 @@ def test_stability_fails_on_a_missing_run(tmp_path, monkeypatch):
     (tmp_path / "stability_1.8_15_aux_i.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(OSError):
-        post_stability.main()
+        stability.main()
 
 
 # start-up
 def startup_records(folder, taus):
     for case, tau in taus.items():
-        ramp = post_startup.CASES[case]
+        ramp = startup.CASES[case]
         time = np.linspace(0, ramp + 40e-6, 40001)
         start = 0.9 * ramp
         tune = 1.8 * (1 - np.exp(-np.maximum(time - start, 0) / tau))
@@ -98,19 +98,19 @@ def startup_records(folder, taus):
 
 @pytest.mark.parametrize("slow", ["1", "100"])
 def test_startup_takes_the_slowest_case(tmp_path, monkeypatch, capsys, slow):
-    taus = {case: 1e-6 for case in post_startup.CASES}
+    taus = {case: 1e-6 for case in startup.CASES}
     taus[slow] = 3e-6
     startup_records(tmp_path, taus)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post_startup.main()
+    startup.main()
     found = figures(capsys)
     assert found["settle_us"] == pytest.approx(3 * np.log(100), rel=2e-3)
     assert found["rail_peak_v"] > 1.76
 
 
 def test_startup_fails_on_a_garbled_record(tmp_path, monkeypatch):
-    startup_records(tmp_path, {case: 1e-6 for case in post_startup.CASES})
+    startup_records(tmp_path, {case: 1e-6 for case in startup.CASES})
     (tmp_path / "startup_10.txt").write_text("0 1.0 0\n1e-6 garbled 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
-        post_startup.main()
+        startup.main()

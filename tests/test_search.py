@@ -2,7 +2,7 @@
 
 import pytest
 
-import search
+import filter_bench
 
 
 def f0_of_vtune(vtune):
@@ -10,20 +10,20 @@ def f0_of_vtune(vtune):
 
 
 def test_solve_rising_finds_known_root():
-    point, value, count = search.solve_rising(f0_of_vtune, 1.2, 1.8, 200.0, 0.01, 30)
+    point, value, count = filter_bench.solve_rising(f0_of_vtune, 1.2, 1.8, 200.0, 0.01, 30)
     assert point == pytest.approx(1.5, abs=1e-4)
     assert value == pytest.approx(200.0, abs=0.01)
     assert count <= 10
 
 
 def test_solve_rising_refuses_a_target_out_of_range():
-    with pytest.raises(search.SearchError):
-        search.solve_rising(f0_of_vtune, 1.2, 1.8, 300.0, 0.01, 30)
+    with pytest.raises(filter_bench.SearchError):
+        filter_bench.solve_rising(f0_of_vtune, 1.2, 1.8, 300.0, 0.01, 30)
 
 
 def test_solve_rising_stops_at_its_count():
-    with pytest.raises(search.SearchError):
-        search.solve_rising(lambda x: x ** 9, 0.0, 2.0, 1.0, 1e-12, 5)
+    with pytest.raises(filter_bench.SearchError):
+        filter_bench.solve_rising(lambda x: x ** 9, 0.0, 2.0, 1.0, 1e-12, 5)
 
 
 def inverse_q(code):
@@ -31,7 +31,7 @@ def inverse_q(code):
 
 
 def test_nearest_code_known():
-    code, q, seen = search.nearest_code(inverse_q, range(16), 8.0)
+    code, q, seen = filter_bench.nearest_code(inverse_q, range(16), 8.0)
     assert code == 7
     assert q == pytest.approx(1 / 0.13)
     assert len(seen) <= 6
@@ -39,15 +39,15 @@ def test_nearest_code_known():
 
 @pytest.mark.parametrize("target, expected", [(1 / 0.2, 0), (1 / 0.155, 4), (1 / 0.145, 5)])
 def test_nearest_code_unequal_neighbours_both_ways(target, expected):
-    assert search.nearest_code(inverse_q, range(16), target)[0] == expected
+    assert filter_bench.nearest_code(inverse_q, range(16), target)[0] == expected
 
 
 def test_nearest_code_skips_codes_past_oscillation():
-    code, q, _ = search.nearest_code(lambda c: 0.13 - 0.02 * c, range(16), 8.0)
+    code, q, _ = filter_bench.nearest_code(lambda c: 0.13 - 0.02 * c, range(16), 8.0)
     assert code == 0
     assert q == pytest.approx(1 / 0.13)
 
 
 def test_nearest_code_fails_when_every_code_oscillates():
-    with pytest.raises(search.SearchError):
-        search.nearest_code(lambda c: -0.01 - c, range(16), 8.0)
+    with pytest.raises(filter_bench.SearchError):
+        filter_bench.nearest_code(lambda c: -0.01 - c, range(16), 8.0)

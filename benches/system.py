@@ -4,9 +4,9 @@ import os
 
 import numpy as np
 
-import measure
-from session import ROOT, Session, environment, write_deck
-from trim import Filter, log, report, run_bench, trim
+import filter_bench
+from filter_bench import environment, Filter, log, report, ROOT, run_bench, Session, trim, write_deck
+
 
 RAMP = 1e-6
 RESET_EDGES = (1.1e-6, 1.3e-6, 1.6e-6)
@@ -112,8 +112,8 @@ def main():
     if high != [code]:
         raise ValueError(f"qtrim selects taps {high}, not code {code}")
     start = stop - WINDOW_CYCLES / F0
-    out, = measure.tone_amplitudes(data[:, 0], data[:, 1], [F0], start, WINDOW_CYCLES / F0)
-    pad, = measure.tone_amplitudes(data[:, 0], data[:, 3], [F0], start, WINDOW_CYCLES / F0)
+    out, = filter_bench.tone_amplitudes(data[:, 0], data[:, 1], [F0], start, WINDOW_CYCLES / F0)
+    pad, = filter_bench.tone_amplitudes(data[:, 0], data[:, 3], [F0], start, WINDOW_CYCLES / F0)
     report({
         "gain_db": 20 * np.log10(out / pad),
         "loaded_code": high[0],

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
+import filter_bench
+
 
 IMPEDANCE_FREQ = 2e6
 
@@ -27,8 +28,8 @@ def condition(folder, vtune, code, loop):
     freq_z, (v_rail,) = columns(f"{stem}_z.txt", 1)
     if not (np.array_equal(freq, freq_i) and np.array_equal(freq, freq_z)):
         raise ValueError(f"{stem}: the runs swept different frequencies")
-    gain = measure.loop_gain(v_amp, v_drive, i_return)
-    margin, crossover = measure.phase_margin(freq, gain)
+    gain = filter_bench.loop_gain(v_amp, v_drive, i_return)
+    margin, crossover = filter_bench.phase_margin(freq, gain)
     impedance = 10 ** np.interp(np.log10(IMPEDANCE_FREQ), np.log10(freq), np.log10(np.abs(v_rail)))
     return margin, crossover, impedance
 
@@ -67,5 +68,5 @@ if __name__ == "__main__":
     try:
         main()
     except (OSError, ValueError, KeyError, AttributeError) as error:
-        print(f"post_stability: {error}", file=sys.stderr)
+        print(f"stability: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
+import filter_bench
+
 
 CASES = {"1": 1e-6, "10": 10e-6, "100": 100e-6, "0": 10e-6}
 TOLERANCE = 0.01
@@ -25,7 +26,7 @@ def main():
         for column, rail in ((1, "rail_tune"), (3, "rail_aux")):
             signal = data[:, column]
             final = signal[time >= time[-1] - FINAL_SPAN].mean()
-            settle, peak = measure.settling(time, signal, final, TOLERANCE, reference)
+            settle, peak = filter_bench.settling(time, signal, final, TOLERANCE, reference)
             label = "vccd at 0" if case == "0" else f"{case} us ramp"
             print(f"  {label}: {rail} settles to {final:.4f} V in {settle * 1e6:.2f} us, "
                   f"peak {peak:.4f} V", file=sys.stderr)
@@ -39,5 +40,5 @@ if __name__ == "__main__":
     try:
         main()
     except (OSError, ValueError) as error:
-        print(f"post_startup: {error}", file=sys.stderr)
+        print(f"startup: {error}", file=sys.stderr)
         sys.exit(1)

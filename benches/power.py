@@ -2,8 +2,8 @@
 
 import os
 
-from session import environment
-from trim import Filter, log, report, run_bench, trim
+from filter_bench import environment, Filter, log, report, run_bench, trim
+
 
 SETTLE = 1e-6
 SPAN = 1e-6

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
+import filter_bench
 
 
 def response(path):
@@ -16,10 +16,10 @@ def response(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def main():
+def main(records="tuning"):
     folder = Path(os.environ["SIGNOFF_DIR"])
     for point, figure in (("1.2", "f0_low_mhz"), ("1.8", "f0_high_mhz")):
-        found = measure.resonance(*response(folder / f"tuning_{point}.txt"), need_q=False)
+        found = filter_bench.resonance(*response(folder / f"{records}_{point}.txt"), need_q=False)
         print(f"{figure} = {found['f0'] / 1e6:.3f}")
         label = figure.split("_")[1]
         if found["q"] is not None:
@@ -31,5 +31,5 @@ if __name__ == "__main__":
     try:
         main()
     except (OSError, ValueError, KeyError) as error:
-        print(f"post_tuning: {error}", file=sys.stderr)
+        print(f"tuning: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,9 +2,9 @@
 
 import os
 
-import measure
-from session import environment
-from trim import Filter, log, report, run_bench, trim
+import filter_bench
+from filter_bench import environment, Filter, log, report, run_bench, trim
+
 
 TONE_PEAK = 0.02
 F1, F2 = 200e6, 202e6
@@ -34,8 +34,8 @@ def main():
         filter_.close()
 
     time = data[:, 0]
-    im3, tone1, tone2 = measure.intermodulation(time, data[:, 1], F1, F2, SETTLE, WINDOW)
-    pad1, pad2 = measure.tone_amplitudes(time, data[:, 3], [F1, F2], SETTLE, WINDOW)
+    im3, tone1, tone2 = filter_bench.intermodulation(time, data[:, 1], F1, F2, SETTLE, WINDOW)
+    pad1, pad2 = filter_bench.tone_amplitudes(time, data[:, 3], [F1, F2], SETTLE, WINDOW)
     report({
         "im3_dbc": im3,
         "tone_out_mv": 1e3 * min(tone1, tone2),

@@ -4,9 +4,9 @@ import math
 import os
 import re
 
-import measure
-from session import environment
-from trim import Filter, log, report, run_bench, trim
+import filter_bench
+from filter_bench import environment, Filter, log, report, run_bench, trim
+
 
 BENCH_PARTS = ("rsource", "rtune", "xcode")
 RAIL_PARTS = ("xdut.xbias.", "xdut.xdiv_pin.", "xdut.xsoft.", "xdut.xreg_tune.",
@@ -59,7 +59,7 @@ def main():
         raise ValueError(f"device sum {sum(powers.values()) ** 0.5:.4g} does not match total {total:.4g}")
     report({
         "vin_nv": density / gain * 1e9,
-        "reg_share_pct": measure.noise_share(own, RAIL_PARTS),
+        "reg_share_pct": filter_bench.noise_share(own, RAIL_PARTS),
         "gain_pad_db": 20 * math.log10(gain),
         "q": figures["q"],
         "code": figures["code"],

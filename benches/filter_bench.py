@@ -1,0 +1,501 @@
+"""Shared bench code: ngspice sessions, searches, measurements and the trim procedure."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+# measurements
+
+def _checked(name, *arrays):
+    arrays = [np.asarray(array) for array in arrays]
+    size = arrays[0].size
+    for array in arrays:
+        if array.ndim != 1 or array.size != size:
+            raise ValueError(f"{name}: inputs must be one-dimensional and of equal length")
+        if not np.all(np.isfinite(array)):
+            raise ValueError(f"{name}: input holds a value that is not finite")
+    if size < 3:
+        raise ValueError(f"{name}: needs at least three points")
+    return arrays
+
+
+def _crossing(x, y, level, index, step):
+    """Linear interpolation of the first crossing of level walking from index by step."""
+    while 0 <= index + step < len(y):
+        nxt = index + step
+        if (y[index] - level) * (y[nxt] - level) <= 0 and y[index] != y[nxt]:
+            return x[index] + (level - y[index]) * (x[nxt] - x[index]) / (y[nxt] - y[index])
+        index = nxt
+    return None
+
+
+def resonance(freq, response, need_q=True):
+    """Peak frequency, gain and signed Q of a bandpass response.
+
+    Q is negative when the phase rises through the peak, which is what a
+    resonator with net negative damping shows in a small-signal sweep. With
+    need_q false, a sweep that holds the peak but not both -3 dB points gives
+    Q as None.
+    """
+    freq, response = _checked("resonance", freq, response)
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("resonance: frequencies must rise")
+    magnitude = 20 * np.log10(np.maximum(np.abs(response), 1e-300))
+    peak = int(np.argmax(magnitude))
+    if peak == 0 or peak == len(freq) - 1:
+        raise ValueError("resonance: the peak lies at the edge of the sweep")
+
+    # refine the peak with a parabola through three points
+    x = freq[peak - 1:peak + 2]
+    y = magnitude[peak - 1:peak + 2]
+    a, b, c = np.polyfit(x - x[1], y, 2)
+    offset = -b / (2 * a) if a < 0 else 0.0
+    offset = float(np.clip(offset, x[0] - x[1], x[2] - x[1]))
+    f0 = x[1] + offset
+    gain_db = a * offset ** 2 + b * offset + c
+
+    low = _crossing(freq, magnitude, gain_db - 3.0103, peak, -1)
+    high = _crossing(freq, magnitude, gain_db - 3.0103, peak, 1)
+    if low is None or high is None:
+        if need_q:
+            raise ValueError("resonance: the -3 dB points lie outside the sweep")
+        return {"f0": f0, "gain_db": gain_db, "q": None, "f_low": low, "f_high": high}
+    q = f0 / (high - low)
+
+    # sign of the damping from the phase slope through the peak
+    phase = np.unwrap(np.angle(response))
+    if phase[peak + 1] > phase[peak - 1]:
+        q = -q
+    return {"f0": f0, "gain_db": gain_db, "q": q, "f_low": low, "f_high": high}
+
+
+def loop_gain(v_amp, v_drive, i_return, i_injected=1.0):
+    """Loop gain by Tian's two injections at one break point.
+
+    Run 1 injects a voltage between the amplifier side (v_amp) and the
+    driven side (v_drive). Run 2 injects a current i_injected into the
+    driven side, and i_return is the current that then flows through the
+    zero-valued probe from the amplifier side into the driven side.
+    """
+    v_amp, v_drive, i_return = _checked("loop_gain", v_amp, v_drive, i_return)
+    if np.any(v_drive == 0) or np.any(i_return + i_injected == 0):
+        raise ValueError("loop_gain: a run left the break point without signal")
+    voltage_gain = -v_amp / v_drive
+    current_gain = -i_return / (i_return + i_injected)
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def phase_margin(freq, gain):
+    """Worst phase margin in degrees over every crossing of |T| = 1, and the first crossover."""
+    freq, gain = _checked("phase_margin", freq, gain)
+    magnitude = 20 * np.log10(np.maximum(np.abs(gain), 1e-300))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 0:
+        raise ValueError("phase_margin: the loop gain is below 1 at the lowest frequency")
+    crossings = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if crossings.size == 0:
+        raise ValueError("phase_margin: the loop gain never falls below 1")
+    margins, first = [], None
+    for index in crossings:
+        share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+        log_f = np.log10(freq[index]) + share * (np.log10(freq[index + 1]) - np.log10(freq[index]))
+        angle = phase[index] + share * (phase[index + 1] - phase[index])
+        margins.append(180.0 + angle)
+        first = 10 ** log_f if first is None else first
+    return min(margins), first
+
+
+def tone_amplitudes(time, signal, freqs, start, length):
+    """Amplitude of each tone over a window that holds a whole number of periods of all."""
+    time, signal = _checked("tone_amplitudes", time, signal)
+    if start < time[0] or start + length > time[-1] * (1 + 1e-9):
+        raise ValueError("tone_amplitudes: the window runs outside the record")
+    for freq in freqs:
+        periods = freq * length
+        if abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+            raise ValueError(f"tone_amplitudes: {freq:g} Hz is not coherent with the window")
+
+    # resample uniformly well above the highest tone
+    points = int(2 ** np.ceil(np.log2(16 * max(freqs) * length)))
+    grid = start + np.arange(points) * (length / points)
+    samples = np.interp(grid, time, signal)
+    samples = samples - samples.mean()
+    return [2 * abs(np.dot(samples, np.exp(-2j * np.pi * freq * (grid - start)))) / points
+            for freq in freqs]
+
+
+def intermodulation(time, signal, f1, f2, start, length):
+    """Third-order intermodulation in dBc, the worse of the two products against the weaker tone."""
+    low, high = 2 * f1 - f2, 2 * f2 - f1
+    tone1, tone2, product_low, product_high = tone_amplitudes(
+        time, signal, [f1, f2, low, high], start, length)
+    carrier = min(tone1, tone2)
+    if carrier <= 0:
+        raise ValueError("intermodulation: a tone is missing from the output")
+    return 20 * np.log10(max(product_low, product_high) / carrier), tone1, tone2
+
+
+def settling(time, signal, final, tolerance, reference):
+    """Time after reference at which signal last leaves final +/- tolerance * |final|, and its peak."""
+    time, signal = _checked("settling", time, signal)
+    if final == 0:
+        raise ValueError("settling: the final value is zero")
+    if reference < time[0] or reference > time[-1]:
+        raise ValueError("settling: the reference time lies outside the record")
+    outside = np.nonzero(np.abs(signal - final) > tolerance * abs(final))[0]
+    if outside.size and outside[-1] == len(time) - 1:
+        raise ValueError("settling: the signal has not settled by the end of the record")
+    settled_at = time[outside[-1] + 1] if outside.size else time[0]
+    return max(0.0, settled_at - reference), float(signal.max())
+
+
+def noise_share(contributions, prefixes):
+    """Percentage of total output noise power from devices whose names start with any prefix."""
+    if not contributions:
+        raise ValueError("noise_share: no device contributions")
+    values = np.array(list(contributions.values()), dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise ValueError("noise_share: a contribution is negative or not finite")
+    total = values.sum()
+    if total <= 0:
+        raise ValueError("noise_share: the total output noise is zero")
+    matched = [name for name in contributions if name.startswith(tuple(prefixes))]
+    if not matched:
+        raise ValueError("noise_share: no device matches " + ", ".join(prefixes))
+    return 100.0 * sum(contributions[name] for name in matched) / total
+
+
+# ngspice sessions
+
+ROOT = Path(__file__).resolve().parent.parent
+FAILURE = re.compile(r"(?im)^(?:.*\berror\b|.*doanalyses|.*timestep too small|.*no such vector"
+                     r"|.*simulation\(s\) aborted|.*singular matrix)")
+MARKER = "@@ready"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Header, netlist and run folder that the sign-off tool gives a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by the sign-off tool: " + ", ".join(missing) + " unset")
+    return [Path(os.environ[name]) for name in names]
+
+
+def write_deck(folder, name, title, body):
+    """Write a deck that loads the corner, the cells and the SPICE levels, then body."""
+    header, netlist, _ = environment()
+    text = "\n".join([
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/benches/fixture.spice",
+        body.strip(),
+        ".end",
+        "",
+    ])
+    path = Path(folder) / name
+    path.write_text(text.replace("$ROOT", str(ROOT)))
+    return path
+
+
+class Session:
+    def __init__(self, deck, log):
+        self.folder = Path(deck).parent
+        self.log = open(log, "w")
+        self.count = 0
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=self.folder, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.run("echo start")
+
+    def run(self, *commands):
+        """Send commands and return what ngspice printed, failing on any error."""
+        self.count += 1
+        marker = f"{MARKER}{self.count}"
+        for command in commands:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.write(f"echo {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            raise SimulationError("ngspice ended during: " + "; ".join(commands))
+        self.log.flush()
+        text = "".join(lines)
+        text_without_echo = "\n".join(line for line in text.split("\n") if "->" not in line)
+        if FAILURE.search(text_without_echo):
+            raise SimulationError("ngspice failed during: " + "; ".join(commands) + "\n" + text[-2000:])
+        return text
+
+    def value(self, expression):
+        """A scalar from print."""
+        text = self.run(f"print {expression}")
+        lines = [line for line in text.split("\n") if "=" in line and "->" not in line]
+        match = re.search(r"=\s*([-+0-9.eE]+)\s*$", lines[-1]) if lines else None
+        if not match:
+            raise SimulationError(f"no value printed for {expression}")
+        return float(match[1])
+
+    def table(self, name, *vectors):
+        """Vectors of the current plot as columns, complex where ngspice holds them so."""
+        path = self.folder / f"{name}.txt"
+        if path.exists():
+            path.unlink()
+        self.run(f"wrdata {path} " + " ".join(vectors))
+        data = np.loadtxt(path, ndmin=2)
+        return data
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+# searches
+
+class SearchError(RuntimeError):
+    pass
+
+
+def solve_rising(function, low, high, target, tolerance, max_count):
+    """Input at which a rising function reaches target, by the Illinois form of regula falsi.
+
+    Returns (input, value, count). Fails when target is not bracketed by low and
+    high or when max_count evaluations do not reach the tolerance.
+    """
+    f_low, f_high = function(low) - target, function(high) - target
+    count = 2
+    if f_low > 0 or f_high < 0:
+        raise SearchError(f"target {target:g} not between {f_low + target:g} and {f_high + target:g}")
+    if abs(f_low) <= tolerance:
+        return low, f_low + target, count
+    if abs(f_high) <= tolerance:
+        return high, f_high + target, count
+
+    # take Illinois steps, halving the stale side's value
+    side = 0
+    while count < max_count:
+        point = low - f_low * (high - low) / (f_high - f_low)
+        value = function(point) - target
+        count += 1
+        if abs(value) <= tolerance:
+            return point, value + target, count
+        if value < 0:
+            low, f_low = point, value
+            if side == -1:
+                f_high *= 0.5
+            side = -1
+        else:
+            high, f_high = point, value
+            if side == 1:
+                f_low *= 0.5
+            side = 1
+    raise SearchError(f"no input within {tolerance:g} of {target:g} after {max_count} evaluations")
+
+
+def nearest_code(inverse_q, codes, target_q):
+    """Code whose Q is nearest target_q, for 1/Q falling with the code.
+
+    inverse_q(code) gives 1/Q; a negative value means a code past the onset of
+    oscillation, which never counts as near. Returns (code, q, evaluated).
+    """
+    codes = sorted(codes)
+    if not codes:
+        raise SearchError("no codes to search")
+    seen = {}
+
+    def value(code):
+        if code not in seen:
+            seen[code] = inverse_q(code)
+        return seen[code]
+
+    # bisect for the first code whose 1/Q is at or below the target's
+    target = 1.0 / target_q
+    low, high = 0, len(codes)
+    while low < high:
+        middle = (low + high) // 2
+        if value(codes[middle]) > target:
+            low = middle + 1
+        else:
+            high = middle
+
+    # compare the two codes on either side of the target
+    candidates = [codes[index] for index in (low - 1, low) if 0 <= index < len(codes)]
+    best = None
+    for code in candidates:
+        inverse = value(code)
+        if inverse <= 0:
+            continue
+        distance = abs(1.0 / inverse - target_q)
+        if best is None or distance < best[0]:
+            best = (distance, code)
+    if best is None:
+        raise SearchError("every candidate code is past the onset of oscillation")
+    return best[1], 1.0 / seen[best[1]], dict(seen)
+
+
+# trim procedure
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+TARGET_F0 = 200e6
+TARGET_Q = 8.0
+F0_TOLERANCE = 0.1e6
+VTUNE_RANGE = (1.2, 1.8)
+CODES = range(16)
+SEARCH_COUNT = 24
+
+DECK_BODY = """
+.param tone1=0 tone2=0
+Vsupply vdd 0 {vdd}
+Vlogic vccd 0 {vccd}
+Vtune vtune_source 0 {vtune_v}
+Vin drive tone_mid dc 0 ac {in_ac} sin(0 {tone1} 200e6)
+Vin2 tone_mid 0 dc 0 sin(0 {tone2} 202e6)
+xcode sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
++ sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vccd 0 code_select code={code}
+"""
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+class Filter:
+    """The analog top in one ngspice session, so every step keeps one mismatch draw."""
+
+    def __init__(self, folder, name="filter", extra=""):
+        deck = write_deck(folder, f"{name}.sp", f"gmc_bpf {name} bench", DECK_BODY + extra)
+        self.session = Session(deck, folder / f"{name}.log")
+        self.params = {}
+        self.temp = None
+        self.evaluations = 0
+
+    def set(self, temp=None, **params):
+        """Apply parameters, reload, and hold the trim temperature where asked."""
+        self.params.update(params)
+        self.temp = temp
+        commands = [f"alterparam {key}={float(value)!r}" for key, value in self.params.items()]
+        commands.append("reset")
+        if temp is not None:
+            commands.append(f"option temp={temp}")
+        self.session.run(*commands)
+
+    def response(self, coarse=False):
+        """Resonance from a sweep around the target, or from a wide one while searching."""
+        self.evaluations += 1
+        sweep = "dec 200 20e6 600e6" if coarse else "lin 321 120e6 280e6"
+        self.session.run(f"ac {sweep}", "let response = (v(outp) - v(outn)) / (v(inp) - v(inn))")
+        data = self.session.table("response", "response")
+        return resonance(data[:, 0], data[:, 1] + 1j * data[:, 2], need_q=not coarse)
+
+    def offset(self):
+        self.session.run("op")
+        return self.session.value("v(outp) - v(outn)")
+
+    def tune(self, near=None):
+        """vtune for f0 at the target, first within 80 mV of a known point."""
+        def f0(vtune):
+            self.set_vtune(vtune)
+            return self.response(coarse=True)["f0"]
+
+        ranges = [VTUNE_RANGE]
+        if near is not None:
+            ranges.insert(0, (max(VTUNE_RANGE[0], near - 0.08), min(VTUNE_RANGE[1], near + 0.08)))
+        for low, high in ranges:
+            try:
+                vtune, _, _ = solve_rising(f0, low, high, TARGET_F0, F0_TOLERANCE, SEARCH_COUNT)
+                break
+            except SearchError as error:
+                if (low, high) == VTUNE_RANGE:
+                    raise
+                log(f"retune outside {low:.3f} to {high:.3f} V: {error}")
+        self.set_vtune(vtune)
+        return vtune, self.response()
+
+    def set_vtune(self, vtune):
+        """Move the tuning pin without a reload."""
+        self.params["vtune_v"] = vtune
+        self.session.run(f"alter @vtune[dc]={float(vtune)!r}")
+
+    def close(self):
+        self.session.close()
+
+
+def trim(filter_, corner_vdd):
+    """Run the trim procedure and return its figures."""
+    # find code and vtune at the trim condition
+    log(f"trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V")
+    filter_.set(temp=TRIM_TEMP, vdd=TRIM_VDD, code=8)
+    vtune, _ = filter_.tune()
+    tuned = {}
+
+    def inverse_q(code):
+        filter_.set(temp=TRIM_TEMP, code=code)
+        tuned[code] = filter_.tune(near=vtune)
+        q = tuned[code][1]["q"]
+        log(f"  code {code:2d}: vtune {tuned[code][0]:.4f} V, Q {q:.3f}")
+        return 1.0 / q
+
+    code, trim_q, _ = nearest_code(inverse_q, CODES, TARGET_Q)
+    trim_vtune = tuned[code][0]
+    filter_.set(temp=TRIM_TEMP, code=code, vtune_v=trim_vtune)
+    trim_offset = filter_.offset()
+    log(f"kept code {code}, vtune {trim_vtune:.4f} V, Q {trim_q:.3f}")
+
+    # retune vtune alone at the corner's own supply and temperature
+    filter_.set(temp=None, vdd=corner_vdd)
+    vtune, found = filter_.tune(near=trim_vtune)
+    log(f"at the corner: vtune {vtune:.4f} V, Q {found['q']:.3f}, gain {found['gain_db']:.3f} dB")
+
+    # repeat the trim point to show the mismatch draw was kept
+    filter_.set(temp=TRIM_TEMP, vdd=TRIM_VDD, vtune_v=trim_vtune)
+    repeat_q = filter_.response()["q"]
+    repeat_offset = filter_.offset()
+    filter_.set(temp=None, vdd=corner_vdd, vtune_v=vtune)
+    figures = {
+        "q": found["q"],
+        "gain_db": found["gain_db"],
+        "vtune_v": vtune,
+        "f0_mhz": found["f0"] / 1e6,
+        "trim_q": trim_q,
+        "trim_vtune_v": trim_vtune,
+        "trim_offset_uv": trim_offset * 1e6,
+        "repeat_offset_uv": repeat_offset * 1e6,
+        "repeat_q_change": abs(repeat_q - trim_q),
+    }
+    figures = {name: float(value) for name, value in figures.items()}
+    figures.update(code=int(code), ac_runs=filter_.evaluations)
+    return figures
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def run_bench(name, main):
+    """Run a command bench, exiting non-zero with one line when any step fails."""
+    try:
+        main()
+    except (SimulationError, SearchError, ValueError, KeyError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
