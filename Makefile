@@ -9,7 +9,7 @@ CONFIG := signoff/gmc_bpf.toml
 CORE_CONFIG := signoff/gmc_resonator.toml
 CROSSINGS := benches/crossings.toml
 
-.PHONY: all netlists logic layout test signoff check drift crossings mismatch plots clean
+.PHONY: all netlists logic layout layout-plot test signoff check drift crossings mismatch plots clean
 
 all: netlists logic layout
 
@@ -23,6 +23,15 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no subcircuit $* in $@"; exit 1; }
 
 logic: build/qtrim.vvp
+
+# the drawn core, rebuilt from scratch on every run
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gmc_resonator.tcl
+
+# layout figure for the datasheet
+layout-plot: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/gmc_resonator.gds -rd png=doc/figures/gmc_resonator_layout.png
 
 build/qtrim.vvp: rtl/qtrim.sv
 	@mkdir -p build

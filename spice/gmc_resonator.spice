@@ -41,10 +41,4 @@ xc2p2 node2_p vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 xc2n1 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 xc2n2 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
-* estimated wire load, straps across the 200 um array plus the output route
-Cwire_out_p out_p vss 30f
-Cwire_out_n out_n vss 30f
-Cwire_node2_p node2_p vss 25f
-Cwire_node2_n node2_n vss 25f
-
 .ends gmc_resonator
