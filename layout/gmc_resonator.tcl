@@ -12,11 +12,14 @@ array set size {
     cross,p  {w 3 l 1 nf 1}
 }
 
-# units of each transconductor group
+# units of each transconductor group, and gm1 elements drawn as a copy of the
+# unit with every width scaled
 set ota_a_units 8
 set ota_b_units 8
 set gm1_units 4
 set gm2_units 1
+set gm1_scaled_units 0
+set gm1_scale 0.5
 
 # MIM units a side (square, side from 2 to 30 um)
 set c1_side 8
@@ -24,11 +27,13 @@ set c1_units 1
 set c2_side 12
 set c2_units 2
 
-# rail straps, channel buses, port lines
+# rail straps, channel buses, port lines, the centre lane and its node spines
 set rail_width 1.0
-set bus_width 0.6
-set bus_pitch 1.1
-set line_width 0.4
+set bus_width 0.3
+set bus_pitch 1.6
+set line_width 0.3
+set lane_width 10.0
+set spine_pitch 2.5
 
 # Work in the build folder and start from an empty one, because gencell reuses
 # a device cell of the same name that a stale .mag on disk supplies, even an empty one.
@@ -96,11 +101,12 @@ proc horizontal {layer y x1 x2 width} {
 # for W from 1 to 12 um, L from 0.35 to 1 um and 1 to 3 fingers. Check them
 # again after a kit update.
 
-proc device {role type} {
+proc device {role type scale} {
     global size
     set geometry $size($role,$type)
     set l [dict get $geometry l]
     set nf [dict get $geometry nf]
+    dict set geometry w [expr {[dict get $geometry w] * $scale}]
     set finger_width [expr {[dict get $geometry w] / double($nf)}]
     set pitch [expr {$l + 0.29}]
     dict set geometry finger_width $finger_width
@@ -120,6 +126,15 @@ proc device {role type} {
     return $geometry
 }
 
+# Tap each drain at the end of its strip that faces the tracks, which keeps the
+# metal2 run to the track short.
+proc drain_tap_y {geometry type cy} {
+    set mid [expr {$cy + [dict get $geometry diff_centre]}]
+    set reach [expr {max(0.0, [dict get $geometry finger_width] / 2.0 - 0.17)}]
+    if {$type eq "n"} { return [expr {$mid + $reach}] }
+    return [expr {$mid - $reach}]
+}
+
 proc strip_x {geometry i} {
     return [expr {($i - [dict get $geometry nf] / 2.0) * [dict get $geometry pitch]}]
 }
@@ -131,7 +146,10 @@ proc finger_x {geometry j} {
 # size the columns of a half unit
 set roles {signal load cross}
 foreach role $roles {
-    foreach type {n p} { set dev($role,$type) [device $role $type] }
+    foreach type {n p} {
+        set dev($role,$type) [device $role $type 1.0]
+        set scaled_dev($role,$type) [device $role $type $gm1_scale]
+    }
     set half_column($role) [expr {max([dict get $dev($role,n) half_width], [dict get $dev($role,p) half_width])}]
 }
 
@@ -155,20 +173,33 @@ proc joint {left right rows} {
     return 0.0
 }
 
+# The cross PMOS sit on a rail_aux well of their own at the centre of the unit,
+# so their gate and drain runs stay short. The wells keep 1.27 um apart (nwell.2a).
+set well_margin 0.265
+set well_gap [expr {1.27 + 2 * $well_margin}]
+
+# The rings at the cell edge meet those of the neighbour, which may be a scaled copy.
 set edge_gap [expr {[joint signal signal {n p}] / 2.0}]
+if {$gm1_scaled_units > 0} { set edge_gap 0.3 }
 set x $edge_gap
 set centre(signal) [expr {$x + $half_column(signal)}]
 set x [expr {$x + 2 * $half_column(signal) + [joint signal load {n p}]}]
 set centre(load) [expr {$x + $half_column(load)}]
-set x [expr {$x + 2 * $half_column(load) + [joint load cross {n}]}]
+set x [expr {$x + 2 * $half_column(load) + max([joint load cross {n p}], $well_gap)}]
 set centre(cross) [expr {$x + $half_column(cross)}]
 set x [expr {$x + 2 * $half_column(cross) + [joint cross cross {n p}] / 2.0}]
 set unit_width [on_grid [expr {2 * $x}]]
 
+# The scaled copy shares the frame of the unit, so the rows take the taller of the two.
 proc max_bh {type roles} {
-    global dev
+    global dev scaled_dev gm1_scaled_units
     set high 0
-    foreach role $roles { set high [expr {max($high, [dict get $dev($role,$type) half_height])}] }
+    foreach role $roles {
+        set high [expr {max($high, [dict get $dev($role,$type) half_height])}]
+        if {$gm1_scaled_units > 0} {
+            set high [expr {max($high, [dict get $scaled_dev($role,$type) half_height])}]
+        }
+    }
     return $high
 }
 
@@ -180,36 +211,37 @@ set in_y [expr {$nmos_ring_high + 0.6}]
 set track_y(out_n) [expr {$in_y + 0.9}]
 set track_y(out_p) [expr {$in_y + 1.8}]
 set tune_well_low [expr {$track_y(out_p) + 0.5}]
-set tune_y [expr {$tune_well_low + 0.265 + 2 * [max_bh p {signal load}]}]
-set aux_well_low [expr {$tune_y + 0.265 + 1.27}]
-set aux_ring_low [expr {$aux_well_low + 0.265}]
-set aux_y [expr {$aux_ring_low + 2 * [dict get $dev(cross,p) half_height]}]
+set pmos_ring_low [expr {$tune_well_low + $well_margin}]
+set tune_y [expr {$pmos_ring_low + 2 * [max_bh p $roles]}]
+set aux_strap_y [expr {$tune_y + 0.4 + $rail_width / 2.0}]
+set unit_height [on_grid [expr {$aux_strap_y + $rail_width / 2.0}]]
 
-# The rail_aux strap grows outwards from the inner edge of the ring metal,
-# because a strap centred on the ring would reach the source and drain strips.
-set aux_strap_y [expr {$aux_y - 0.115 + $rail_width / 2.0}]
-set unit_height [on_grid [expr {$aux_y - 0.115 + $rail_width}]]
-
+# NMOS rest on the vss strap, PMOS on the edge of their row next to the tracks
 proc device_centre_y {role type} {
-    global dev nmos_ring_low tune_y aux_ring_low
+    global dev nmos_ring_low pmos_ring_low
     set half_height [dict get $dev($role,$type) half_height]
     if {$type eq "n"} { return [expr {$nmos_ring_low + $half_height}] }
-    if {$role eq "cross"} { return [expr {$aux_ring_low + $half_height}] }
-    return [expr {$tune_y - $half_height}]
+    return [expr {$pmos_ring_low + $half_height}]
 }
 
-# Gate taps sit above the outermost source strip of the column, clear of every drain.
+# Strip 0 is a source. It faces the cell edge in the signal and load columns
+# and the axis in the cross columns, so the cross drains sit away from the other
+# half and the cross gate taps near the axis, where the other output track ends.
+set facing(signal) 1
+set facing(load) 1
+set facing(cross) -1
+
+# Gate taps sit above the source strip 0 of the column, clear of every drain.
 foreach role $roles {
     set source_reach($role) [expr {max(-[strip_x $dev($role,n) 0], -[strip_x $dev($role,p) 0])}]
 }
 
-# reserve metal4 line positions on the p half, mirrored on the n half
-set line_x(in,top) [expr {$centre(signal) - $source_reach(signal)}]
-set line_x(in,bottom) [expr {$line_x(in,top) + 0.9}]
-set line_x(out,top) [expr {$centre(load) - 0.45}]
-set line_x(out,bottom) [expr {$centre(load) + 0.45}]
-set line_x(c1) [expr {$centre(cross) - 0.45}]
-set line_x(c2) [expr {$centre(cross) + 0.45}]
+# Reserve metal4 line positions on the p half, mirrored on the n half. The rows
+# on either side of a channel take different positions.
+set line_x(in,upright) [expr {$centre(signal) - $source_reach(signal)}]
+set line_x(in,flipped) [expr {$line_x(in,upright) + 0.9}]
+set line_x(out,upright) [expr {$centre(load) - 0.45}]
+set line_x(out,flipped) [expr {$centre(load) + 0.45}]
 
 # draw mirrored about the differential axis
 
@@ -229,7 +261,8 @@ proc half_via {side kind x y} {
 
 # draw the straps and wells of the unit and the dummy
 proc draw_straps {} {
-    global unit_width rail_width vss_y tune_y aux_y aux_strap_y tune_well_low aux_well_low
+    global unit_width rail_width vss_y tune_y aux_strap_y tune_well_low pmos_ring_low
+    global centre dev well_margin
     set inset 0.06
     horizontal m1 $vss_y 0 $unit_width $rail_width
     horizontal m2 $vss_y 0 $unit_width $rail_width
@@ -238,8 +271,27 @@ proc draw_straps {} {
     horizontal m2 $aux_strap_y 0 $unit_width $rail_width
     horizontal via1 $aux_strap_y $inset [expr {$unit_width - $inset}] [expr {$rail_width - 2 * $inset}]
     horizontal m3 $tune_y 0 $unit_width $rail_width
-    paint_rect nwell 0 $tune_well_low $unit_width [expr {$tune_y + 0.265}]
-    paint_rect nwell 0 $aux_well_low $unit_width [expr {$aux_y + 0.265}]
+    set aux_left [expr {$centre(cross) - [dict get $dev(cross,p) half_width] - $well_margin}]
+    set aux_high [expr {$pmos_ring_low + 2 * [dict get $dev(cross,p) half_height] + $well_margin}]
+    set tune_high [expr {$tune_y + $well_margin}]
+    foreach side {p n} {
+        half_rect $side nwell 0 $tune_well_low [expr {$aux_left - 1.27}] $tune_high
+    }
+    paint_rect nwell $aux_left $tune_well_low [mirror_x n $aux_left] $aux_high
+}
+
+# tie a PMOS ring to its strap
+proc tie_ring {side role} {
+    global dev centre tune_y aux_strap_y
+    set cx $centre($role)
+    set ring [expr {[device_centre_y $role p] + [dict get $dev($role,p) half_height]}]
+    if {$role eq "cross"} {
+        half_rect $side m1 [expr {$cx - 0.15}] $ring [expr {$cx + 0.15}] $aux_strap_y
+    } else {
+        half_rect $side m1 [expr {$cx - 0.15}] $ring [expr {$cx + 0.15}] $tune_y
+        half_via $side via1_at $cx $tune_y
+        half_via $side via2_at $cx $tune_y
+    }
 }
 
 # place one transistor from the kit generator, centred at (x, y)
@@ -260,10 +312,10 @@ proc place_device {name role type x y options} {
         nf [dict get $geometry nf] m 1 guard 1 {*}$contacts viagl 0 viagr 0 {*}$options
 }
 
-# Wire the fingers of one device. Strip 0 is a source on the outer side of the
-# half, and the gate pads face the gap between the NMOS and PMOS rows.
+# Wire the fingers of one device. Strip 0 is a source, and the gate pads face
+# the gap between the NMOS and PMOS rows.
 proc draw_fingers {side role type cy mode} {
-    global dev centre
+    global dev centre facing
     set geometry $dev($role,$type)
     set nf [dict get $geometry nf]
     set half_height [dict get $geometry half_height]
@@ -272,7 +324,6 @@ proc draw_fingers {side role type cy mode} {
     set cx $centre($role)
     set diff_low [expr {$cy + [dict get $geometry diff_centre] - $finger_width / 2.0}]
     set diff_high [expr {$cy + [dict get $geometry diff_centre] + $finger_width / 2.0}]
-    set diff_mid [expr {$cy + [dict get $geometry diff_centre]}]
     set pad_low [expr {$cy + [dict get $geometry pad_low]}]
     set pad_high [expr {$cy + [dict get $geometry pad_high]}]
     if {$type eq "n"} {
@@ -290,10 +341,10 @@ proc draw_fingers {side role type cy mode} {
 
     # tie sources to the ring on the rail side, drains to a via
     for {set i 0} {$i <= $nf} {incr i} {
-        set sx [expr {$cx + [strip_x $geometry $i]}]
+        set sx [expr {$cx + $facing($role) * [strip_x $geometry $i]}]
         set drain [expr {$i % 2}]
         if {$drain && $mode eq "unit"} {
-            half_via $side via1_at $sx $diff_mid
+            half_via $side via1_at $sx [drain_tap_y $geometry $type $cy]
         } elseif {$type eq "n"} {
             half_rect $side m1 [expr {$sx - 0.115}] $ring [expr {$sx + 0.115}] $diff_low
         } else {
@@ -302,10 +353,10 @@ proc draw_fingers {side role type cy mode} {
     }
 
     # Ring metal1 runs to the device edge, so abutted rings join instead of
-    # leaving a 0.05 um slot. On the rail_tune ring it is as tall as the via
-    # pad, which would otherwise leave a notch next to a short source strip.
+    # leaving a 0.05 um slot. On the PMOS ring it is as tall as a via pad,
+    # which would otherwise leave a notch next to a short source strip.
     set half_width [dict get $geometry half_width]
-    if {$type eq "p" && $role ne "cross"} {
+    if {$type eq "p"} {
         half_rect $side m1 [expr {$cx - $half_width}] [expr {$ring - 0.16}] [expr {$cx + $half_width}] [expr {$ring + 0.16}]
     }
     if {$mode eq "dummy"} {
@@ -325,7 +376,7 @@ proc draw_fingers {side role type cy mode} {
 
 # wire one inverter column of a unit half
 proc draw_inverter {side role} {
-    global dev centre track_y in_y tune_y line_x source_reach
+    global dev centre track_y in_y tune_y line_x source_reach facing size
     set own [expr {$side eq "p" ? "out_p" : "out_n"}]
     set other [expr {$side eq "p" ? "out_n" : "out_p"}]
     set cx $centre($role)
@@ -335,31 +386,33 @@ proc draw_inverter {side role} {
     lassign [draw_fingers $side $role n $ny unit] npad_low npad_high
     lassign [draw_fingers $side $role p $py unit] ppad_low ppad_high
 
-    # join the NMOS and PMOS gates
-    half_rect $side m1 [expr {$cx - 0.15}] $npad_low [expr {$cx + 0.15}] $ppad_high
+    # Join the NMOS and PMOS gates off centre toward the source, away from the drain.
+    set shortest [expr {min([dict get $size($role,n) l], [dict get $size($role,p) l])}]
+    set join_x [expr {$cx - $facing($role) * max(0.0, $shortest / 2.0 - 0.17)}]
+    half_rect $side m1 [expr {$join_x - 0.15}] $npad_low [expr {$join_x + 0.15}] $ppad_high
 
-    # tap the gate above the outer source strip
+    # tap the gate above source strip 0
     switch $role {
         signal { set gate_y $in_y }
         load { set gate_y $track_y($own) }
         cross { set gate_y $track_y($other) }
     }
-    set tap_x [expr {$cx - $source_reach($role)}]
-    half_rect $side m1 $tap_x [expr {$gate_y - 0.16}] $cx [expr {$gate_y + 0.16}]
+    set tap_x [expr {$cx - $facing($role) * $source_reach($role)}]
+    half_rect $side m1 $tap_x [expr {$gate_y - 0.16}] $join_x [expr {$gate_y + 0.16}]
     half_via $side via1_at $tap_x $gate_y
     half_via $side via2_at $tap_x $gate_y
     if {$role eq "signal"} {
         half_rect $side m3 [expr {$tap_x - 0.25}] [expr {$gate_y - 0.25}] \
-            [expr {$line_x(in,bottom) + 0.25}] [expr {$gate_y + 0.25}]
+            [expr {$line_x(in,flipped) + 0.25}] [expr {$gate_y + 0.25}]
     }
 
     # run the drains to the own output track
     set drains {}
     foreach type {n p} cy [list $ny $py] {
         set geometry $dev($role,$type)
-        set mid [expr {$cy + [dict get $geometry diff_centre]}]
+        set mid [drain_tap_y $geometry $type $cy]
         for {set i 1} {$i <= [dict get $geometry nf]} {incr i 2} {
-            set sx [expr {$cx + [strip_x $geometry $i]}]
+            set sx [expr {$cx + $facing($role) * [strip_x $geometry $i]}]
             half_rect $side m2 [expr {$sx - 0.16}] $mid [expr {$sx + 0.16}] $track_y($own)
             lappend drains $sx
         }
@@ -377,11 +430,7 @@ proc draw_inverter {side role} {
         set last $sx
     }
 
-    # tie the PMOS ring to rail_tune
-    if {$role ne "cross"} {
-        half_via $side via1_at $cx $tune_y
-        half_via $side via2_at $cx $tune_y
-    }
+    tie_ring $side $role
 }
 
 # name the devices as in the schematic
@@ -411,19 +460,35 @@ proc place_half {side mode} {
     }
 }
 
-# draw the unit cell
-puts "layout: unit cell [on_grid $unit_width] x [on_grid $unit_height] um"
-load nauta_ota -force
-draw_straps
-foreach side {p n} {
-    place_half $side unit
-    foreach role $roles { draw_inverter $side $role }
+# draw a unit cell
+proc draw_unit {cell} {
+    global roles dev centre source_reach track_y unit_width unit_height
+    load $cell -force
+    draw_straps
+    foreach side {p n} {
+        place_half $side unit
+        foreach role $roles { draw_inverter $side $role }
+    }
+
+    # Run each output track from its own drains only as far as the cross gate
+    # of the other half, so the two tracks overlap next to the axis alone.
+    set track_start [expr {$centre(signal) + min([strip_x $dev(signal,n) 1], [strip_x $dev(signal,p) 1]) - 0.25}]
+    set track_end [expr {$unit_width - $centre(cross) - $source_reach(cross) + 0.25}]
+    foreach side {p n} port {out_p out_n} {
+        half_rect $side m3 $track_start [expr {$track_y($port) - 0.25}] $track_end [expr {$track_y($port) + 0.25}]
+    }
+    property FIXED_BBOX "0 0 [expr {round($unit_width * 200)}] [expr {round($unit_height * 200)}]"
 }
 
-# Stop the output tracks short of the cell edge, because the neighbour drives other nodes.
-horizontal m3 $track_y(out_p) 0.3 [expr {$unit_width - 0.3}] 0.5
-horizontal m3 $track_y(out_n) 0.3 [expr {$unit_width - 0.3}] 0.5
-property FIXED_BBOX "0 0 [expr {round($unit_width * 200)}] [expr {round($unit_height * 200)}]"
+# draw the unit cell and its scaled copy
+puts "layout: unit cell [on_grid $unit_width] x [on_grid $unit_height] um"
+draw_unit nauta_ota
+if {$gm1_scaled_units > 0} {
+    array set full_dev [array get dev]
+    array set dev [array get scaled_dev]
+    draw_unit nauta_ota_scaled
+    array set dev [array get full_dev]
+}
 
 # Draw the dummy cell. Every PMOS terminal is on its own rail and every NMOS
 # terminal on vss, so LVS drops the devices and they draw no current.
@@ -436,15 +501,14 @@ foreach side {p n} {
         set py [device_centre_y $role p]
         draw_fingers $side $role n $ny dummy
         draw_fingers $side $role p $py dummy
-        if {$role ne "cross"} {
-            half_via $side via1_at $centre($role) $tune_y
-            half_via $side via2_at $centre($role) $tune_y
-        }
+        tie_ring $side $role
     }
 }
 property FIXED_BBOX "0 0 [expr {round($unit_width * 200)}] [expr {round($unit_height * 200)}]"
 
-# order OTA_a and OTA_b as ABBA in the top row and BAAB in the bottom row
+# Stack four rows, two on each channel. Rows 0 and 2 stand upright on their
+# channel, rows 1 and 3 are flipped onto it, so each channel serves two rows.
+# Channel 0 is the upper one.
 proc share {total parts} {
     set counts {}
     for {set part 0} {$part < $parts} {incr part} {
@@ -467,115 +531,318 @@ proc interleave {a b pattern} {
     return $sequence
 }
 
-foreach name {top_left bottom_right bottom_left top_right} a [share $ota_a_units 4] b [share $ota_b_units 4] {
-    set pattern [expr {[string match top* $name] ? {a b b a} : {b a a b}}]
-    set quarter($name) [interleave $a $b $pattern]
+# gm1 at the centre of channel 0, which alone carries the inputs, gm2 at the centre of channel 1
+set centre_group(0) [concat [lrepeat $gm1_units gm1] [lrepeat $gm1_scaled_units gm1s]]
+set centre_group(1) [lrepeat $gm2_units gm2]
+foreach channel {0 1} {
+    set first [lindex [share [llength $centre_group($channel)] 2] 0]
+    set centre_units([expr {2 * $channel}]) [lrange $centre_group($channel) 0 [expr {$first - 1}]]
+    set centre_units([expr {2 * $channel + 1}]) [lrange $centre_group($channel) $first end]
 }
 
-# put gm1 and gm2 at the centre, gm2 in the top row between two gm1
-set gm1_top [expr {$gm1_units / 2}]
-set gm1_bottom [expr {$gm1_units - $gm1_top}]
-set centre_top [concat [lrepeat [expr {$gm1_top / 2}] gm1] [lrepeat $gm2_units gm2] \
-    [lrepeat [expr {$gm1_top - $gm1_top / 2}] gm1]]
-set centre_bottom [lrepeat $gm1_bottom gm1]
+# take the narrowest rows that hold every unit
+set ab_units [expr {$ota_a_units + $ota_b_units}]
+set half_slots 1
+while 1 {
+    set room 0
+    set fits 1
+    for {set r 0} {$r < 4} {incr r} {
+        set room [expr {$room + 2 * $half_slots - [llength $centre_units($r)]}]
+        if {[llength $centre_units($r)] > 2 * $half_slots} { set fits 0 }
+    }
+    if {$fits && $room >= $ab_units} break
+    incr half_slots
+}
 
-set row(top) [concat [list dummy] $quarter(top_left) $centre_top [lreverse $quarter(top_right)] [list dummy]]
-set row(bottom) [concat [list dummy] $quarter(bottom_left) $centre_bottom [lreverse $quarter(bottom_right)] [list dummy]]
+# spread OTA_a and OTA_b evenly over the rows, a and b in proportion in each
+for {set r 0} {$r < 4} {incr r} { set row_units($r) 0 }
+for {set unit 0} {$unit < $ab_units} {incr unit} {
+    set best -1
+    for {set r 0} {$r < 4} {incr r} {
+        if {$row_units($r) + [llength $centre_units($r)] >= 2 * $half_slots} continue
+        if {$best < 0 || $row_units($r) < $row_units($best)} { set best $r }
+    }
+    incr row_units($best)
+}
+set a_counts {}
+set b_counts {}
+set carry 0.0
+set a_left $ota_a_units
+for {set r 0} {$r < 4} {incr r} {
+    set exact [expr {$row_units($r) * double($ota_a_units) / max(1, $ab_units) + $carry}]
+    set a [expr {$r == 3 ? $a_left : min($row_units($r), max(0, int(round($exact))))}]
+    set carry [expr {$exact - $a}]
+    incr a_left -$a
+    lappend a_counts $a
+    lappend b_counts [expr {$row_units($r) - $a}]
+}
 
-# Pad the shorter row at its centre with dummies, so both rows share one slot grid.
-foreach name {top bottom} other {bottom top} {
-    while {[llength $row($name)] < [llength $row($other)]} {
-        set middle [expr {[llength $row($name)] / 2}]
-        set row($name) [linsert $row($name) $middle dummy]
+# Fill each row from the lane outwards: the centre units, then padding
+# dummies, then OTA_a and OTA_b as ABBA (BAAB in the flipped rows).
+set inner_order {}
+for {set k 0} {$k < $half_slots} {incr k} {
+    lappend inner_order [expr {$half_slots - 1 - $k}] [expr {$half_slots + $k}]
+}
+for {set r 0} {$r < 4} {incr r} {
+    set cells [lrepeat [expr {2 * $half_slots}] {}]
+    set free $inner_order
+    foreach unit $centre_units($r) {
+        lset cells [lindex $free 0] $unit
+        set free [lrange $free 1 end]
+    }
+    set pattern [expr {$r % 2 ? {b a a b} : {a b b a}}]
+    set sequence [interleave [lindex $a_counts $r] [lindex $b_counts $r] $pattern]
+    set pads [expr {[llength $free] - [llength $sequence]}]
+    foreach position [lrange $free 0 [expr {$pads - 1}]] { lset cells $position dummy }
+    foreach position [lsort -integer [lrange $free $pads end]] group $sequence {
+        lset cells $position $group
+    }
+    set row($r) [concat [list dummy] $cells [list dummy]]
+    puts "layout: row $r $row($r)"
+}
+set slots [expr {2 * $half_slots + 2}]
+
+# The node spines pass between the two halves of every row in a lane of their own.
+proc slot_x {slot} {
+    global unit_width lane_width half_slots
+    set x [expr {$slot * $unit_width}]
+    if {$slot > $half_slots} { set x [expr {$x + $lane_width}] }
+    return $x
+}
+set row_width [expr {$slots * $unit_width + $lane_width}]
+set axis_x [expr {$row_width / 2.0}]
+set lane_left [expr {($half_slots + 1) * $unit_width}]
+set lane_right [expr {$lane_left + $lane_width}]
+
+proc mirror_block {side x} {
+    global axis_x
+    if {$side eq "p"} { return $x }
+    return [expr {2 * $axis_x - $x}]
+}
+
+# Order the buses so that each p net sits as far from its n net as from the
+# rows. The inputs, which run under gm1 alone, keep the two node 1 buses apart.
+set channel_nets {node2_p out_p in_p in_n out_n node2_n}
+set channel_margin 1.2
+set channel_height [expr {([llength $channel_nets] - 1) * $bus_pitch + 2 * $channel_margin}]
+set channel_low(0) [expr {$channel_height + 2 * $unit_height}]
+set channel_low(1) 0
+foreach channel {0 1} {
+    set index 0
+    foreach net $channel_nets {
+        set bus_y($channel,$net) [expr {$channel_low($channel) + $channel_height - $channel_margin - $index * $bus_pitch}]
+        incr index
     }
 }
-set slots [llength $row(top)]
-set middle_slot [expr {$slots / 2}]
-puts "layout: top row    $row(top)"
-puts "layout: bottom row $row(bottom)"
 
-# stack the buses of the channel, p beside n
-set bus_order {node2_p node2_n out_p out_n in_p in_n}
-set channel_height [expr {[llength $bus_order] * $bus_pitch + 0.4}]
-set index 0
-foreach bus $bus_order {
-    set bus_y($bus) [expr {$channel_height - 0.2 - $bus_pitch / 2.0 - $index * $bus_pitch}]
-    incr index
+# convert unit y to top cell y
+proc row_y {r y} {
+    global channel_height channel_low
+    set channel [expr {$r / 2}]
+    if {$r % 2 == 0} { return [expr {$channel_low($channel) + $channel_height + $y}] }
+    return [expr {$channel_low($channel) - $y}]
 }
 
 # map unit ports to buses for each group
 array set port_bus {
-    a,in_p out_p   a,in_n out_n   a,out_p node2_p   a,out_n node2_n
-    b,in_p node2_n b,in_n node2_p b,out_p out_p     b,out_n out_n
-    gm1,in_p in_p  gm1,in_n in_n  gm1,out_p out_p   gm1,out_n out_n
-    gm2,in_p out_p gm2,in_n out_n gm2,out_p out_p   gm2,out_n out_n
+    a,in_p out_p    a,in_n out_n    a,out_p node2_p    a,out_n node2_n
+    b,in_p node2_n  b,in_n node2_p  b,out_p out_p      b,out_n out_n
+    gm1,in_p in_p   gm1,in_n in_n   gm1,out_p out_p    gm1,out_n out_n
+    gm1s,in_p in_p  gm1s,in_n in_n  gm1s,out_p out_p   gm1s,out_n out_n
+    gm2,in_p out_p  gm2,in_n out_n  gm2,out_p out_p    gm2,out_n out_n
 }
+array set group_name {a ota_a b ota_b gm1 gm1_ gm1s gm1s_ gm2 gm2_ dummy dummy}
+array set group_cell {a nauta_ota b nauta_ota gm1 nauta_ota gm1s nauta_ota_scaled gm2 nauta_ota dummy nauta_dummy}
 
-# draw the top cell
+# place the units
 load gmc_resonator -force
-set row_width [expr {$slots * $unit_width}]
-set count(a) 0
-set count(b) 0
-set count(gm1) 0
-set count(gm2) 0
-set count(dummy) 0
-array set group_name {a ota_a b ota_b gm1 gm1_ gm2 gm2_ dummy dummy}
-
-# place the units, the bottom row mirrored about the channel
-foreach which {top bottom} {
+foreach group [array names group_name] { set count($group) 0 }
+for {set r 0} {$r < 4} {incr r} {
     for {set slot 0} {$slot < $slots} {incr slot} {
-        set group [lindex $row($which) $slot]
-        set x [expr {$slot * $unit_width}]
-        if {$which eq "top"} {
-            box_um $x $channel_height $x $channel_height
-            set orientation {}
+        set group [lindex $row($r) $slot]
+        set x [slot_x $slot]
+        if {$r % 2 == 0} {
+            box_um $x [row_y $r 0] $x [row_y $r 0]
+            getcell $group_cell($group)
         } else {
-            box_um $x [expr {-$unit_height}] $x [expr {-$unit_height}]
-            set orientation v
+            box_um $x [row_y $r $unit_height] $x [row_y $r $unit_height]
+            getcell $group_cell($group) v
         }
-        set cell [expr {$group eq "dummy" ? "nauta_dummy" : "nauta_ota"}]
-        getcell $cell {*}$orientation
         incr count($group)
         identify x$group_name($group)$count($group)
     }
 }
 
-# convert unit y to top cell y
-proc row_y {which y} {
-    global channel_height
-    if {$which eq "top"} { return [expr {$channel_height + $y}] }
-    return [expr {-$y}]
+# carry the row straps across the lane
+for {set r 0} {$r < 4} {incr r} {
+    foreach y [list $vss_y $aux_strap_y] {
+        horizontal m1 [row_y $r $y] $lane_left $lane_right $rail_width
+        horizontal m2 [row_y $r $y] $lane_left $lane_right $rail_width
+    }
+    horizontal m3 [row_y $r $tune_y] $lane_left $lane_right $rail_width
 }
 
-# draw the buses, the inputs only under gm1
-foreach bus {node2_p node2_n out_p out_n} {
-    horizontal m3 $bus_y($bus) 0 $row_width $bus_width
-}
-set gm1_slots {}
-foreach which {top bottom} {
-    for {set slot 0} {$slot < $slots} {incr slot} {
-        if {[lindex $row($which) $slot] eq "gm1"} { lappend gm1_slots $slot }
+# extend the straps at both ends to metal4 rail verticals, vss outermost
+set end_offset(rail_aux) 1.5
+set end_offset(rail_tune) 3.0
+set end_offset(vss) 4.5
+set rail_layer(vss) m2
+set rail_layer(rail_tune) m3
+set rail_layer(rail_aux) m2
+set rail_y(vss) $vss_y
+set rail_y(rail_tune) $tune_y
+set rail_y(rail_aux) $aux_strap_y
+foreach end {left right} {
+    foreach rail {vss rail_tune rail_aux} {
+        if {$end eq "left"} {
+            set x [expr {-$end_offset($rail)}]
+            set edge 0
+        } else {
+            set x [expr {$row_width + $end_offset($rail)}]
+            set edge $row_width
+        }
+        set reach [expr {$x + ($end eq "left" ? -0.5 : 0.5)}]
+        set last_via -1e9
+        for {set r 0} {$r < 4} {incr r} {
+            set y [row_y $r $rail_y($rail)]
+            horizontal $rail_layer($rail) $y $edge $reach $rail_width
+            # The rail_aux stack sits on the outer half of its strap, clear of the rail_tune strap.
+            # Rows 1 and 2 share that strap and get one stack.
+            set via_y [row_y $r [expr {$rail_y($rail) + ($rail eq "rail_aux" ? 0.3 : 0.0)}]]
+            if {abs($via_y - $last_via) < 1.0} continue
+            if {$rail_layer($rail) eq "m2"} { via2_at $x $via_y }
+            via3_at $x $via_y
+            set last_via $via_y
+        }
+        set rail_x($end,$rail) $x
     }
 }
-set in_left [expr {[tcl::mathfunc::min {*}$gm1_slots] * $unit_width}]
-set in_right [expr {([tcl::mathfunc::max {*}$gm1_slots] + 1) * $unit_width}]
-foreach bus {in_p in_n} {
-    horizontal m3 $bus_y($bus) $in_left $in_right $bus_width
+
+# Place the MIM units beside the array, p side on the left and n side mirrored
+# on the right. C1 stacks up from node 1 in channel 0, C2 down from node 2 in
+# channel 1, so each top plate reaches its bus in a few microns. The plates keep
+# 1.34 um from unrelated metal3 (capm.11), the buses included.
+set mim_gap 1.5
+set mim_row_gap 1.4
+set mim_clearance 1.75
+foreach cap {c1 c2} side_um [list $c1_side $c2_side] {
+    box_um 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch_$cap w $side_um l $side_um
+    select cell scratch_$cap
+    set mim_def($cap) [cellname list self]
+    delete
+}
+set node(c1) out_p
+set node(c2) node2_p
+set node_channel(c1) 0
+set node_channel(c2) 1
+set mim_low [row_y 3 $unit_height]
+set mim_high [row_y 0 $unit_height]
+foreach cap {c1 c2} side_um [list $c1_side $c2_side] units [list $c1_units $c2_units] {
+    set half [expr {$side_um / 2.0}]
+    set origin_x [expr {$rail_x(left,vss) - 0.5 - $mim_gap - $half - 0.91}]
+    set line($cap) [expr {$origin_x + $half - 1.425}]
+    set direction [expr {$cap eq "c1" ? 1 : -1}]
+    set channel $node_channel($cap)
+    set partner [string map {_p _n} $node($cap)]
+    set reference [expr {$direction * max($direction * $bus_y($channel,$node($cap)), $direction * $bus_y($channel,$partner))}]
+    set start [expr {$reference + $direction * ($half + $mim_clearance)}]
+    set previous_plate {}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set origin_y [expr {$start + $direction * $unit * ($side_um + 0.4 + $mim_row_gap)}]
+        foreach side {p n} {
+            if {$side eq "p"} {
+                box_um [expr {$origin_x - $half - 0.93}] [expr {$origin_y - $half - 0.2}] \
+                    [expr {$origin_x - $half - 0.93}] [expr {$origin_y - $half - 0.2}]
+                getcell $mim_def($cap)
+            } else {
+                set mirrored_x [mirror_block n $origin_x]
+                box_um [expr {$mirrored_x - $half + 0.53}] [expr {$origin_y - $half - 0.2}] \
+                    [expr {$mirrored_x - $half + 0.53}] [expr {$origin_y - $half - 0.2}]
+                getcell $mim_def($cap) h
+            }
+            identify x${cap}${side}[expr {$unit + 1}]
+
+            # tie the bottom plate to the vss vertical
+            horizontal m4 $origin_y [mirror_block $side [expr {$origin_x + $half + 0.6}]] \
+                [mirror_block $side $rail_x(left,vss)] 1.0
+        }
+
+        # run the top plate line to the bus from the first unit, to the unit before from the others
+        set near_plate [expr {$origin_y - $direction * ($half - 0.195 - 0.5)}]
+        foreach side {p n} net [list $node($cap) $partner] {
+            if {$previous_plate eq ""} {
+                set reach $bus_y($channel,$net)
+            } else {
+                set reach $previous_plate
+            }
+            vertical m4 [mirror_block $side $line($cap)] $reach $near_plate $line_width
+        }
+        set previous_plate [expr {$origin_y + $direction * ($half - 0.195 - 0.5)}]
+        set mim_low [expr {min($mim_low, $origin_y - $half - 0.2)}]
+        set mim_high [expr {max($mim_high, $origin_y + $half + 0.2)}]
+    }
+}
+
+# rail verticals over the rows, vss also over the MIM units
+foreach end {left right} {
+    foreach rail {vss rail_tune rail_aux} {
+        if {$rail eq "vss"} {
+            vertical m4 $rail_x($end,$rail) [expr {$mim_low - 0.5}] [expr {$mim_high + 0.5}] 1.0
+        } else {
+            set reach [expr {$rail_y($rail) + $rail_width / 2.0}]
+            vertical m4 $rail_x($end,$rail) [row_y 3 $reach] [row_y 0 $reach] 1.0
+        }
+    }
+}
+
+# draw the node buses, the p bus of each MIM node out to the left, the n bus to the right
+set live_left $unit_width
+set live_right [expr {$row_width - $unit_width}]
+foreach channel {0 1} {
+    foreach net {out_p out_n node2_p node2_n} {
+        set left($net) $live_left
+        set right($net) $live_right
+    }
+    foreach cap {c1 c2} {
+        if {$node_channel($cap) != $channel} continue
+        set net $node($cap)
+        set partner [string map {_p _n} $net]
+        set left($net) [expr {$line($cap) - 0.25}]
+        set right($partner) [mirror_block n $left($net)]
+    }
+    foreach net {out_p out_n node2_p node2_n} {
+        horizontal m3 $bus_y($channel,$net) $left($net) $right($net) $bus_width
+    }
+}
+
+# draw the input buses under gm1
+set gm1_x {}
+foreach r {0 1} {
+    for {set slot 0} {$slot < $slots} {incr slot} {
+        if {[string match gm1* [lindex $row($r) $slot]]} { lappend gm1_x [slot_x $slot] }
+    }
+}
+set in_left [tcl::mathfunc::min {*}$gm1_x]
+set in_right [expr {[tcl::mathfunc::max {*}$gm1_x] + $unit_width}]
+foreach net {in_p in_n} {
+    horizontal m3 $bus_y(0,$net) $in_left $in_right $bus_width
 }
 
 # drop a metal4 line from every unit port to its bus
-foreach which {top bottom} {
+for {set r 0} {$r < 4} {incr r} {
+    set which [expr {$r % 2 ? "flipped" : "upright"}]
+    set channel [expr {$r / 2}]
     for {set slot 0} {$slot < $slots} {incr slot} {
-        set group [lindex $row($which) $slot]
+        set group [lindex $row($r) $slot]
         if {$group eq "dummy"} continue
-        set left [expr {$slot * $unit_width}]
+        set slot_left [slot_x $slot]
         foreach port {in_p in_n out_p out_n} {
             set side [string index $port end]
             set kind [expr {[string match in* $port] ? "in" : "out"}]
-            set x [expr {$left + [mirror_x $side $line_x($kind,$which)]}]
-            set tap [expr {$kind eq "in" ? $in_y : $track_y($port)}]
-            set tap_y [row_y $which $tap]
-            set target $bus_y($port_bus($group,$port))
+            set x [expr {$slot_left + [mirror_x $side $line_x($kind,$which)]}]
+            set tap_y [row_y $r [expr {$kind eq "in" ? $in_y : $track_y($port)}]]
+            set target $bus_y($channel,$port_bus($group,$port))
             vertical m4 $x $tap_y $target $line_width
             via3_at $x $tap_y
             via3_at $x $target
@@ -583,193 +850,44 @@ foreach which {top bottom} {
     }
 }
 
-# Place the MIM units in columns over the free line positions of the slots next
-# to the centre, p side on the left, with further rows away from the array.
-proc mim_columns {side_um} {
-    global unit_width
-    return [expr {int(ceil(($side_um + 1.9) / $unit_width))}]
+# join the two channels through spines in the lane, p on the left of the axis
+foreach net {out_p node2_p node2_n out_n} offset {-1.5 -0.5 0.5 1.5} {
+    set x [expr {$axis_x + $offset * $spine_pitch}]
+    vertical m4 $x $bus_y(1,$net) $bus_y(0,$net) $line_width
+    via3_at $x $bus_y(0,$net)
+    via3_at $x $bus_y(1,$net)
 }
 
-set mim_gap 1.5
-set mim_row_gap 0.9
-set mim_cells {}
-foreach cap {c1 c2} side_um [list $c1_side $c2_side] units [list $c1_units $c2_units] \
-        which {top bottom} {
-    box_um 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch_$cap w $side_um l $side_um
-    select cell scratch_$cap
-    set mim_def [cellname list self]
-    delete
-    # The first columns of the two sides keep the caps and their bottom plate
-    # metal4 strips apart. Further columns step outwards by whole slots.
-    set span [mim_columns $side_um]
-    set first_slot [expr {$middle_slot - 1}]
-    while {$first_slot > 0 && ($slots - 2 * $first_slot) * $unit_width - 2 * $line_x($cap) < $side_um + 3.6} {
-        incr first_slot -1
-    }
-    set per_row [expr {$first_slot / $span + 1}]
-    set frame_height [expr {$side_um + 0.4}]
-    set row_pitch [expr {$frame_height + $mim_row_gap}]
-    if {$which eq "top"} {
-        set first_low [expr {$channel_height + $unit_height + $mim_gap}]
-    } else {
-        set first_low [expr {-$unit_height - $mim_gap - $frame_height}]
-    }
-    set mim_low($cap) $first_low
-    set mim_high($cap) $first_low
-    for {set unit 0} {$unit < $units} {incr unit} {
-        set column [expr {$unit % $per_row}]
-        set level [expr {$unit / $per_row}]
-        set slot [expr {$first_slot - $column * $span}]
-        foreach side {p n} {
-            if {$side eq "p"} {
-                set line [expr {$slot * $unit_width + $line_x($cap)}]
-                set origin [expr {$line + 0.73}]
-                set frame_left [expr {$origin - $side_um / 2.0 - 0.93}]
-                set orientation {}
-            } else {
-                set line [expr {($slots - 1 - $slot) * $unit_width + [mirror_x n $line_x($cap)]}]
-                set origin [expr {$line - 0.73}]
-                set frame_left [expr {$origin - $side_um / 2.0 - 0.47}]
-                set orientation h
-            }
-            if {$which eq "top"} {
-                set low [expr {$first_low + $level * $row_pitch}]
-            } else {
-                set low [expr {$first_low - $level * $row_pitch}]
-            }
-            box_um $frame_left $low $frame_left $low
-            getcell $mim_def {*}$orientation
-            identify x${cap}${side}[expr {$unit + 1}]
-            set plate_low [expr {$low + 0.395}]
-            set plate_high [expr {$low + $frame_height - 0.395}]
-            lappend mim_cells [list $cap $side $column $level $line $plate_low $plate_high $frame_left \
-                [expr {$frame_left + $side_um + 1.4}] $low [expr {$low + $frame_height}]]
-            set mim_low($cap) [expr {min($mim_low($cap), $low)}]
-            set mim_high($cap) [expr {max($mim_high($cap), $low + $frame_height)}]
-        }
-    }
-}
+# join the other MIM top plates to their buses
+via3_at [mirror_block n $line(c1)] $bus_y(0,out_n)
+via3_at $line(c2) $bus_y(1,node2_p)
+via3_at [mirror_block n $line(c2)] $bus_y(1,node2_n)
 
-# join the MIM bottom plates with one metal3 sheet a block
-foreach cap {c1 c2} {
-    set left 1e9
-    set right -1e9
-    foreach cell $mim_cells {
-        if {[lindex $cell 0] ne $cap} continue
-        set left [expr {min($left, [lindex $cell 7])}]
-        set right [expr {max($right, [lindex $cell 8])}]
-    }
-    paint_rect m3 $left $mim_low($cap) $right $mim_high($cap)
-}
-
-# run the MIM top plates to the nodes, bridging further rows to the first
-set node(c1,p) out_p
-set node(c1,n) out_n
-set node(c2,p) node2_p
-set node(c2,n) node2_n
-foreach cell $mim_cells {
-    lassign $cell cap side column level line plate_low plate_high
-    if {$level > 0} {
-        set reach [expr {$mim_row_gap + 0.79 + 0.5}]
-        if {$cap eq "c1"} {
-            vertical m4 $line [expr {$plate_low - $reach}] [expr {$plate_low + 0.5}] $line_width
-        } else {
-            vertical m4 $line [expr {$plate_high - 0.5}] [expr {$plate_high + $reach}] $line_width
-        }
-        continue
-    }
-    set target $bus_y($node($cap,$side))
-    if {$cap eq "c1"} {
-        vertical m4 $line $target [expr {$plate_low + 0.5}] $line_width
-    } else {
-        vertical m4 $line [expr {$plate_high - 0.5}] $target $line_width
-    }
-    if {$cap eq "c1" && $side eq "p" && $column == 0} {
-        set c1_first_line $line
-        continue
-    }
-    via3_at $line $target
-}
-
-# join the C1 top plate of the p side's first column to node 1 (out_p)
-via3_at $c1_first_line $bus_y(out_p)
-
-# extend the straps at both ends to metal4 rail verticals
-set end_offset(vss) 1.5
-set end_offset(rail_tune) 3.0
-set end_offset(rail_aux) 4.5
-set rail_layer(vss) m2
-set rail_layer(rail_tune) m3
-set rail_layer(rail_aux) m2
-set rail_y(vss) $vss_y
-set rail_y(rail_tune) $tune_y
-set rail_y(rail_aux) $aux_strap_y
-set vertical_low [expr {min([row_y bottom $aux_strap_y], $mim_low(c2)) - 0.5}]
-set vertical_high [expr {max([row_y top $aux_strap_y], $mim_high(c1)) + 0.5}]
-set end_left 0
-set end_right $row_width
-foreach cell $mim_cells {
-    set end_left [expr {min($end_left, [lindex $cell 7] - 0.5)}]
-    set end_right [expr {max($end_right, [lindex $cell 8] + 0.5)}]
-}
-foreach end {left right} {
-    foreach rail {vss rail_tune rail_aux} {
-        if {$end eq "left"} {
-            set x [expr {$end_left - $end_offset($rail)}]
-            set edge 0
-        } else {
-            set x [expr {$end_right + $end_offset($rail)}]
-            set edge $row_width
-        }
-        set reach [expr {$x + ($end eq "left" ? -0.5 : 0.5)}]
-        foreach which {top bottom} {
-            set y [row_y $which $rail_y($rail)]
-            horizontal $rail_layer($rail) $y $edge $reach $rail_width
-            if {$rail_layer($rail) eq "m2"} { via2_at $x $y }
-            via3_at $x $y
-        }
-        if {$rail eq "vss"} {
-            vertical m4 $x $vertical_low $vertical_high 1.0
-            foreach cap {c1 c2} {
-                via3_at $x [expr {$cap eq "c1" ? $mim_high($cap) - 1.0 : $mim_low($cap) + 1.0}]
-            }
-        } else {
-            vertical m4 $x [row_y bottom $rail_y($rail)] [row_y top $rail_y($rail)] 1.0
-        }
-        set rail_x($end,$rail) $x
-    }
-}
-
-# extend the MIM sheets to the vss verticals
-foreach cap {c1 c2} {
-    set y [expr {$cap eq "c1" ? $mim_high($cap) - 1.0 : $mim_low($cap) + 1.0}]
-    horizontal m3 $y $rail_x(left,vss) $rail_x(right,vss) 2.0
-}
+# join the C1 top plates of the p side to node 1 (out_p)
+via3_at $line(c1) $bus_y(0,out_p)
 
 # label the ports and the inner nodes
 proc label_at {text x y layer} {
     box_um $x $y $x $y
     label $text c $layer
 }
-set label_x [expr {$in_left + 0.15}]
 set port_index 1
 foreach port {in_p in_n out_p out_n rail_tune rail_aux vss} {
     switch -glob $port {
-        in_* { label_at $port $label_x $bus_y($port) metal3 }
-        out_* { label_at $port 0.15 $bus_y($port) metal3 }
-        default { label_at $port $rail_x(left,$port) [expr {$channel_height / 2.0}] metal4 }
+        in_* { label_at $port [expr {$in_left + 0.15}] $bus_y(0,$port) metal3 }
+        out_* { label_at $port [expr {$live_left + 0.15}] $bus_y(0,$port) metal3 }
+        default { label_at $port $rail_x(left,$port) [row_y 1 $unit_height] metal4 }
     }
     port make $port_index
     incr port_index
 }
-label_at node2_p 0.15 $bus_y(node2_p) metal3
-label_at node2_n 0.15 $bus_y(node2_n) metal3
+label_at node2_p [expr {$live_left + 0.15}] $bus_y(0,node2_p) metal3
+label_at node2_n [expr {$live_left + 0.15}] $bus_y(0,node2_n) metal3
 
 # write the layout
 select top cell
-lassign [box values] left low right high
-puts "layout: core [on_grid [expr {($right - $left) / 200.0}]] x [on_grid [expr {($high - $low) / 200.0}]] um"
+lassign [box values] left_edge low right_edge high
+puts "layout: core [on_grid [expr {($right_edge - $left_edge) / 200.0}]] x [on_grid [expr {($high - $low) / 200.0}]] um"
 writeall force
 gds write gmc_resonator.gds
 puts "layout: wrote build/layout/gmc_resonator.gds"
