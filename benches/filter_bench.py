@@ -352,6 +352,34 @@ def nearest_code(inverse_q, codes, target_q):
     return best[1], 1.0 / seen[best[1]], dict(seen)
 
 
+def crossing_value(inverse_q, values, target_q):
+    """A value interpolated in 1/Q to where Q reaches target_q between two evaluated codes.
+
+    inverse_q and values map codes to 1/Q and to the value at that code. The
+    codes on either side of the target are used, or the two nearest the target
+    at the end of the range when no evaluated pair brackets it.
+    """
+    codes = sorted(code for code in inverse_q if code in values)
+    if len(codes) < 2:
+        raise SearchError("fewer than two codes with a value to interpolate")
+    target = 1.0 / target_q
+
+    # take the bracketing pair, else the pair at the nearer end
+    pair = None
+    for low, high in zip(codes, codes[1:]):
+        if (inverse_q[low] - target) * (inverse_q[high] - target) <= 0:
+            pair = (low, high)
+            break
+    if pair is None:
+        pair = tuple(codes[:2]) if inverse_q[codes[0]] < target else tuple(codes[-2:])
+    low, high = pair
+    span = inverse_q[high] - inverse_q[low]
+    if span == 0:
+        raise SearchError(f"codes {low} and {high} give the same Q")
+    share = (target - inverse_q[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
 # trim procedure
 
 TRIM_TEMP = 27.0
@@ -411,6 +439,11 @@ class Filter:
         self.session.run("op")
         return self.session.value("v(outp) - v(outn)")
 
+    def delta(self):
+        """rail_aux / rail_tune - 1 from the operating point."""
+        self.session.run("op")
+        return self.session.value("v(rail_aux) / v(rail_tune) - 1")
+
     def tune(self, near=None):
         """vtune for f0 at the target, first within 80 mV of a known point."""
         def f0(vtune):
@@ -447,19 +480,23 @@ def trim(filter_, corner_vdd):
     filter_.set(temp=TRIM_TEMP, vdd=TRIM_VDD, code=8)
     vtune, _ = filter_.tune()
     tuned = {}
+    deltas = {}
 
     def inverse_q(code):
         filter_.set(temp=TRIM_TEMP, code=code)
         tuned[code] = filter_.tune(near=vtune)
         q = tuned[code][1]["q"]
-        log(f"  code {code:2d}: vtune {tuned[code][0]:.4f} V, Q {q:.3f}")
+        deltas[code] = 100 * filter_.delta()
+        log(f"  code {code:2d}: vtune {tuned[code][0]:.4f} V, Q {q:.3f}, delta {deltas[code]:.3f} %")
         return 1.0 / q
 
-    code, trim_q, _ = nearest_code(inverse_q, CODES, TARGET_Q)
+    code, trim_q, seen = nearest_code(inverse_q, CODES, TARGET_Q)
+    required_delta = crossing_value(seen, deltas, TARGET_Q)
     trim_vtune = tuned[code][0]
     filter_.set(temp=TRIM_TEMP, code=code, vtune_v=trim_vtune)
     trim_offset = filter_.offset()
-    log(f"kept code {code}, vtune {trim_vtune:.4f} V, Q {trim_q:.3f}")
+    log(f"kept code {code}, vtune {trim_vtune:.4f} V, Q {trim_q:.3f}, "
+        f"Q = {TARGET_Q:g} needs delta {required_delta:.3f} %")
 
     # retune vtune alone at the corner's own supply and temperature
     filter_.set(temp=None, vdd=corner_vdd)
@@ -477,6 +514,9 @@ def trim(filter_, corner_vdd):
         "vtune_v": vtune,
         "f0_mhz": found["f0"] / 1e6,
         "trim_q": trim_q,
+        "q_drift": found["q"] - trim_q,
+        "required_delta_pct": required_delta,
+        "code_delta_pct": deltas[code],
         "trim_vtune_v": trim_vtune,
         "trim_offset_uv": trim_offset * 1e6,
         "repeat_offset_uv": repeat_offset * 1e6,

@@ -31,7 +31,7 @@ def condition(folder, vtune, code, loop):
     gain = filter_bench.loop_gain(v_amp, v_drive, i_return)
     margin, crossover = filter_bench.phase_margin(freq, gain)
     impedance = 10 ** np.interp(np.log10(IMPEDANCE_FREQ), np.log10(freq), np.log10(np.abs(v_rail)))
-    return margin, crossover, impedance
+    return margin, crossover, impedance, 20 * np.log10(abs(gain[0]))
 
 
 def main():
@@ -42,16 +42,18 @@ def main():
     worst = {"tune": (np.inf, None), "aux": (np.inf, None)}
     impedance = {"tune": 0.0, "aux": 0.0}
     gate = 0.0
+    top = max(float(re.match(r"stability_([\d.]+)_", name.stem)[1]) for name in names)
     for name in names:
         vtune, code = re.match(r"stability_([\d.]+)_(-?\d+)_op", name.stem).groups()
         rails = np.loadtxt(name, ndmin=2)[0]
-        if float(vtune) == 1.8:
+        if float(vtune) == top:
             gate = max(gate, rails[5])
         label = f"{vtune.replace('.', 'p')}_{'off' if code == '-1' else 'c' + code}"
         for loop in ("tune", "aux"):
-            margin, crossover, z_rail = condition(folder, vtune, code, loop)
-            print(f"  {loop} loop at vtune {vtune} V, code {code}: PM {margin:.1f} deg at "
-                  f"{crossover / 1e6:.2f} MHz, {z_rail:.1f} ohm at 2 MHz", file=sys.stderr)
+            margin, crossover, z_rail, low_gain = condition(folder, vtune, code, loop)
+            print(f"  {loop} loop at vtune {vtune} V, code {code}: gain {low_gain:.1f} dB at the "
+                  f"lowest frequency, PM {margin:.1f} deg at {crossover / 1e6:.2f} MHz, "
+                  f"{z_rail:.1f} ohm at 2 MHz", file=sys.stderr)
             print(f"pm_{loop}_{label}_deg = {margin:.2f}")
             if margin < worst[loop][0]:
                 worst[loop] = (margin, label)

@@ -15,7 +15,8 @@ let vccd_corner = v(vccd)
 set vccd_level = $&vccd_corner
 
 * code -1 stands for vccd at 0, with no switch on
-foreach vt 1.2 1.8
+* vtune runs past both ends of the pin, so op-amp B's inputs reach 0.39 V and op-amp A's 1.21 V
+foreach vt 1.17 1.815
   foreach code 0 15 -1
     if $code < 0
       alterparam vccd=0

@@ -4,7 +4,8 @@ gmc_bpf start-up from a supply ramp
 .param ramp=10u logic=1
 Vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 Vlogic vccd 0 pwl(0 0 {ramp} {vccd*logic})
-Vtune vtune_source 0 1.8
+* 15 mV past the top of the pin puts op-amp A's inputs at 1.21 V
+Vtune vtune_source 0 1.815
 Vin drive 0 dc 0
 xcode sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
 + sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vccd 0 code_select code=15

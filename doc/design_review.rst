@@ -47,7 +47,7 @@ that close each row are in the README's table of results.
        the crossover when the core draws tens of uA.
      - medium
      - A 0.2 mA bleed on each rail as a load floor, decoupling sized for the lightest load.
-     - stability bench at vtune 1.2 and 1.8 V, codes 0 and 15, every corner (pm_tune, pm_aux)
+     - stability bench at vtune 1.17 and 1.815 V, codes 0 and 15, every corner (pm_tune, pm_aux)
    * - Follower headroom was budgeted at 1.2 mA, but rail_tune draws up to 2.5 mA at ss_hot and
        vtune 1.8 V, so the native gate needs more than the op-amp can give.
      - medium
@@ -90,7 +90,7 @@ that close each row are in the README's table of results.
      - The ladder division is made flat in frequency by MIM capacitors joined at tap 8 and a small
        MIM from rail_aux to the tap output. The 100 kohm default resistor to tap 8 is bypassed by a
        MIM, so with no switch on the tap still follows rail_aux above 1 MHz. The stability bench runs
-       a case with vccd at 0 at vtune 1.2 and 1.8 V.
+       a case with vccd at 0 at vtune 1.17 and 1.815 V.
      - stability bench (pm_aux_deg is the worst over codes 0, 15 and vccd at 0)
    * - IM3 of -44 dBc at tt is out of reach by MIM alone within 9 mW. The total is -40.4 dBc
        with a static cubic term near -46 dBc, and f0_high at ss_hot allows only about 12 % more
@@ -139,20 +139,22 @@ that close each row are in the README's table of results.
        cannot hold 2.87 % of process spread plus 3 sigma of mismatch.
      - high
      - The offset generator follows process as well as temperature, so the ladder covers mainly
-       mismatch. Steps grow toward both ends, none moving Q by more than about 1.0.
-     - trim bench at every corner (kept code and required delta), make mismatch
+       mismatch. Steps are 0.19 % from code 4 to code 11 and grow to 0.40 % at each end, so no
+       step moves Q by much more than 0.8.
+     - trim bench (required_delta_pct, kept code over 10 mismatch samples at every corner), make
+       mismatch
    * - An offset made wholly by a replica current over-corrects when hot, because the replica's
        overdrive moves by -24 % and +30 % from 27 C while the needed offset moves by -18 % and
        +4 %, which costs about 1.3 of Q at 85 C.
      - high
-     - Only part of the offset comes from the replica current and the rest from the ladder ratio,
-       sized on drift measured at tt, ss and ff at -20, 27 and 85 C.
-     - make drift
+     - About 30 % of delta comes from the replica current and the rest from the ladder ratio. The
+       share was set on drift runs at tt, ss_cold and ff_hot over -20, 27 and 85 C.
+     - make drift (q_drift)
    * - The replica's trip-point current is g (V - Vtn - abs(Vtp)) / 8, a quarter of the value used
        for sizing.
      - low
-     - The replica is sized from a DC run.
-     - trim bench (required delta at code 8)
+     - The replica and its mirror were sized from DC runs of the generator at every corner.
+     - trim bench (required_delta_pct, code_delta_pct)
    * - A tripled input coupler gives only +0.32 dB of K. Judged at Q = 8, the gain candidates hide
        9.77 dB at Q 6.5 at ff_hot and 14 dB at Q 9.27 at ss_hot.
      - medium
@@ -167,5 +169,6 @@ that close each row are in the README's table of results.
    * - Op-amp B's inputs sit at 0.397 V at vtune 1.2 V with 10 mV of rail error, and op-amp A's at
        1.20 V at vtune 1.8 V, both at the edge of the stated input range.
      - low
-     - The pair is shown to work at 0.39 and 1.21 V at ss_cold and 3.0 V.
-     - stability and startup benches at ss_cold
+     - The stability bench runs at vtune 1.17 and 1.815 V, so the inputs reach 0.39 and 1.21 V, and
+       the startup bench runs at vtune 1.815 V. At ss_cold the loop gain there is at least 64 dB.
+     - stability bench (its log gives the low-frequency loop gain), startup bench

@@ -23,7 +23,10 @@ xreg_aux ref_aux fb_aux rail_aux ib_amp_aux ib_bleed_aux vdd vss regulator
 xladder rail_aux fb_aux
 + sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
 + sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+ vss trim_ladder
++ vss offset_current trim_ladder
+
+* replica current into the ladder, so part of delta follows the inverter overdrive
+xoffset rail_tune offset_current vss offset_generator
 
 * signal path
 xcoupler inp inn core_in_p core_in_n rail_tune vss input_coupler

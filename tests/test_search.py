@@ -51,3 +51,29 @@ def test_nearest_code_skips_codes_past_oscillation():
 def test_nearest_code_fails_when_every_code_oscillates():
     with pytest.raises(filter_bench.SearchError):
         filter_bench.nearest_code(lambda c: -0.01 - c, range(16), 8.0)
+
+
+def test_crossing_value_between_codes():
+    inverse = {code: inverse_q(code) for code in (6, 7, 8)}
+    deltas = {code: -3.0 + 0.2 * code for code in inverse}
+    # 1/Q = 0.125 lies half way from code 7 (0.13) to code 8 (0.12)
+    assert filter_bench.crossing_value(inverse, deltas, 8.0) == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("order", [(9, 10), (10, 9)])
+def test_crossing_value_unequal_steps_either_order(order):
+    inverse = {order[0]: inverse_q(order[0]), order[1]: inverse_q(order[1])}
+    deltas = {9: -1.0, 10: -0.4}
+    # 1/Q of 0.1075 is a quarter of the way from code 9 (0.11) to code 10 (0.10)
+    assert filter_bench.crossing_value(inverse, deltas, 1 / 0.1075) == pytest.approx(-0.85)
+
+
+def test_crossing_value_extrapolates_past_the_end():
+    inverse = {0: 0.11, 1: 0.10}
+    deltas = {0: -4.0, 1: -3.6}
+    assert filter_bench.crossing_value(inverse, deltas, 1 / 0.13) == pytest.approx(-4.8)
+
+
+def test_crossing_value_needs_two_codes():
+    with pytest.raises(filter_bench.SearchError):
+        filter_bench.crossing_value({3: 0.12}, {3: -2.0}, 8.0)

@@ -50,9 +50,9 @@ C {lab_pin.sym} 580 70 2 0 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 100 2 0 {name=l107 sig_type=std_logic lab=vdd}
 T {tail 8 units, Vds headroom at 1.2 V input and 3.0 V} 600 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 100 0 0 {name=MP1
-W=80
-L=1
-nf=4
+W=320
+L=2
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,11 +67,11 @@ C {lab_pin.sym} 940 130 2 0 {name=l108 sig_type=std_logic lab=x}
 C {lab_pin.sym} 900 100 0 0 {name=l109 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 940 70 2 0 {name=l110 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 940 100 2 0 {name=l111 sig_type=std_logic lab=tail}
-T {input pair, weak inversion for gm, kept small for input capacitance} 960 140 0 0 0.2 0.2 {}
+T {input pair, 320/2 for an offset of about 0.63 mV sigma. Its 0.6 pF loads the ladder tap, which Cfeed of the ladder allows for} 960 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 100 0 0 {name=MP2
-W=80
-L=1
-nf=4
+W=320
+L=2
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -88,8 +88,8 @@ C {lab_pin.sym} 1300 70 2 0 {name=l114 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1300 100 2 0 {name=l115 sig_type=std_logic lab=tail}
 T {input pair, matched to MP1} 1320 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 100 0 0 {name=MN3
-W=40
-L=2
+W=80
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,10 +105,10 @@ C {lab_pin.sym} 1660 70 2 0 {name=l116 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1620 100 0 0 {name=l117 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1660 130 2 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 100 2 0 {name=l119 sig_type=std_logic lab=vss}
-T {mirror diode, long for gain and matching} 1680 140 0 0 0.2 0.2 {}
+T {mirror diode, 80/4 for matching and gain} 1680 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 100 0 0 {name=MN4
-W=40
-L=2
+W=80
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -143,7 +143,7 @@ C {lab_pin.sym} 220 310 2 0 {name=l124 sig_type=std_logic lab=out}
 C {lab_pin.sym} 180 340 0 0 {name=l125 sig_type=std_logic lab=x}
 C {lab_pin.sym} 220 370 2 0 {name=l126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 340 2 0 {name=l127 sig_type=std_logic lab=vss}
-T {second stage, current density of MN4 for zero systematic offset} 240 380 0 0 0.2 0.2 {}
+T {second stage, left at 60/2 because a 120/4 copy of the mirror loaded node x and cost about 15 degrees of margin. Systematic offset stays below 0.1 mV} 240 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 340 0 0 {name=MP6
 W=20
 L=1
