@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := nauta_ota input_coupler opamp rail_driver divider soft_start trim_ladder offset_generator bias
+CELLS := nauta_ota nauta_ota_scaled input_coupler opamp rail_driver divider soft_start trim_ladder offset_generator bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/gmc_bpf.toml
 CORE_CONFIG := signoff/gmc_resonator.toml

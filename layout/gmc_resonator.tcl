@@ -4,12 +4,12 @@
 # nauta_ota schematic. The halves are mirrored, so each size holds for a pair:
 # signal is INV1 and INV2, load is INV3 and INV6, cross is INV4 and INV5.
 array set size {
-    signal,n {w 2 l 1 nf 1}
+    signal,n {w 1 l 0.5 nf 1}
     signal,p {w 6 l 1 nf 1}
     load,n   {w 1 l 1 nf 1}
-    load,p   {w 3 l 1 nf 1}
+    load,p   {w 3.6 l 1.2 nf 1}
     cross,n  {w 1 l 1 nf 1}
-    cross,p  {w 3 l 1 nf 1}
+    cross,p  {w 3.6 l 1.2 nf 1}
 }
 
 # units of each transconductor group, and gm1 elements drawn as a copy of the
@@ -18,13 +18,13 @@ set ota_a_units 8
 set ota_b_units 8
 set gm1_units 4
 set gm2_units 1
-set gm1_scaled_units 0
-set gm1_scale 0.5
+set gm1_scaled_units 1
+set gm1_scale 0.45
 
 # MIM units a side (square, side from 2 to 30 um)
-set c1_side 8
+set c1_side 2
 set c1_units 1
-set c2_side 12
+set c2_side 7.2
 set c2_units 2
 
 # rail straps, channel buses, port lines, the centre lane and its node spines

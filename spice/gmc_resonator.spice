@@ -22,23 +22,24 @@ xota_b6 node2_n node2_p out_p out_n rail_tune rail_aux vss nauta_ota
 xota_b7 node2_n node2_p out_p out_n rail_tune rail_aux vss nauta_ota
 xota_b8 node2_n node2_p out_p out_n rail_tune rail_aux vss nauta_ota
 
-* gm1, input to node 1, 4 units
+* gm1, input to node 1, 4 units and one element scaled to 0.45
 xgm1_1 in_p in_n out_p out_n rail_tune rail_aux vss nauta_ota
 xgm1_2 in_p in_n out_p out_n rail_tune rail_aux vss nauta_ota
 xgm1_3 in_p in_n out_p out_n rail_tune rail_aux vss nauta_ota
 xgm1_4 in_p in_n out_p out_n rail_tune rail_aux vss nauta_ota
+xgm1_5 in_p in_n out_p out_n rail_tune rail_aux vss nauta_ota_scaled
 
 * gm2, self-loaded damping, 1 unit
 xgm2 out_p out_n out_p out_n rail_tune rail_aux vss nauta_ota
 
-* C1, 1 x 8 um a side, 0.134 pF; node 1 carries the gm1, gm2 and load parasitics
-xc1p1 out_p vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-xc1n1 out_n vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+* C1, 1 x 2 um a side
+xc1p1 out_p vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xc1n1 out_n vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* C2, 2 x 12 um a side, 0.594 pF; larger than C1 so the node totals match
-xc2p1 node2_p vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-xc2p2 node2_p vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-xc2n1 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-xc2n2 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* C2, 2 x 7.2 um a side
+xc2p1 node2_p vss sky130_fd_pr__cap_mim_m3_1 W=7.2 L=7.2
+xc2p2 node2_p vss sky130_fd_pr__cap_mim_m3_1 W=7.2 L=7.2
+xc2n1 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=7.2 L=7.2
+xc2n2 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=7.2 L=7.2
 
 .ends gmc_resonator

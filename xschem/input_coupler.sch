@@ -15,7 +15,7 @@ C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -250 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -280 0 0 {name=l7 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 200 -220 0 0 {name=l8 sig_type=std_logic lab=pad_p}
-T {3.2 pF, 17x the gm1 input, k_in near 0.94; bottom plate (c1) on the pad} 290 -260 0 0 0.2 0.2 {}
+T {3.2 pF, about 20x the input of gm1 and the scaled element, k_in near 0.95; bottom plate (c1) on the pad} 290 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -50 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -80 0 0 {name=l9 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 200 -20 0 0 {name=l10 sig_type=std_logic lab=pad_n}
@@ -51,8 +51,8 @@ C {devices/lab_pin.sym} 280 250 0 0 {name=l19 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 320 250 0 1 {name=l20 sig_type=std_logic lab=rail_tune}
 T {same as INV1, so bias tracks the gm1 trip point} 390 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 380 0 0 {name=MNB
-L=1
-W=2
+L=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 320 350 0 1 {name=l21 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 320 410 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 380 0 0 {name=l23 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 320 380 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {same as INV1} 390 370 0 0 0.2 0.2 {}
+T {same as MN1 of INV1} 390 370 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1300 -250 0 0 {name=Cwire_in_p m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1300 -280 0 0 {name=l25 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 1300 -220 0 0 {name=l26 sig_type=std_logic lab=vss}

@@ -21,7 +21,7 @@ C {lab_pin.sym} -20 -400 0 0 {name=l13 sig_type=std_logic lab=vss}
 T {39 coarse units of about 1 kohm, 2.85 um wide for matching, sized for about 30 uA at tt} 60 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -700 -300 0 0 {name=Rcentre
 W=2.85
-L=3.0
+L=5.4
 model=res_high_po
 spiceprefix=X
 mult=1}
