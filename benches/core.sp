@@ -30,15 +30,17 @@ xnext next_in_p next_in_n next_out_p next_out_n rail_tune rail_aux 0 gmc_resonat
 .control
 save outp outn inp inn rail_tune rail_aux
 
-* rail_aux at the code 8 ratio of the trim ladder, as the tuning bench measures it at tt
-let aux_ratio = 0.9796
+* rail_aux at the code 8 setting, as the tuning bench measures it at tt: the tracking offset makes
+* the ratio 0.9882 at 1.2 V and 0.9769 at 1.8 V
+let aux_ratio_low = 0.9882
+let aux_ratio_high = 0.9769
 
 * sweep at both ends of the rail range
 foreach rail 1.2 1.8
   alterparam rail_v=$rail
   reset
   let target_tune = $rail
-  let target_aux = $rail * aux_ratio
+  let target_aux = $rail * (aux_ratio_low + (target_tune - 1.2) * (aux_ratio_high - aux_ratio_low) / 0.6)
   repeat 8
     op
     let gate_tune_next = v(gate_tune) + (target_tune - v(rail_tune)) / 0.85

@@ -81,9 +81,11 @@ that close each row are in the README's table of results.
    * - The rows that bind the extracted core sit in a configuration of kind models, which never
        extracts, so a layout fault such as a missing C1 via would pass unseen.
      - high
-     - The drawn core gets a configuration of kind analog with DRC, LVS and the layout fault, and
-       the tuning, trim and model benches run there on the extracted core.
-     - not built yet, listed in signoff/pending
+     - The drawn core gets a configuration of kind analog with DRC, LVS, the layout fault and the
+       core bench, and gmc_bpf lists the core with its layout, so every bench of the whole filter
+       simulates the extracted core.
+     - lvs, drc and the C1 via fault in the gmc_resonator configuration, and every bench of the
+       gmc_bpf configuration on the extracted core
    * - With vccd at 0 no trim switch is on, and a megohm default resistor with the op-amp input
        capacitance puts a pole near 0.5 MHz into a loop that crosses near 10 MHz.
      - high
@@ -158,13 +160,15 @@ that close each row are in the README's table of results.
    * - A tripled input coupler gives only +0.32 dB of K. Judged at Q = 8, the gain candidates hide
        9.77 dB at Q 6.5 at ff_hot and 14 dB at Q 9.27 at ss_hot.
      - medium
-     - The coupler-only lever is dropped. A fifth gm1 element of +0.55 to +0.9 dB is judged at the Q
-       that each corner has after trim.
+     - The coupler-only lever is dropped. A fifth gm1 element scaled to 0.45 of the unit is added
+       and judged at the Q that each corner has after trim. The coupler was later grown to 50 um
+       for gain at ff_hot on the extracted core.
      - trim bench (gain_f0 with q) at every corner
    * - Input noise at ff_hot is 29.3 nV/rtHz against the 27 nV/rtHz design target, and only a
        larger gm1 closes it.
      - medium
-     - The gain lever and the noise target are one decision.
+     - The gain lever and the noise target are one decision. The fifth gm1 element brings ff_hot
+       to 26.7 nV/rtHz on the extracted core.
      - noise bench at every corner
    * - Op-amp B's inputs sit at 0.397 V at vtune 1.2 V with 10 mV of rail error, and op-amp A's at
        1.20 V at vtune 1.8 V, both at the edge of the stated input range.

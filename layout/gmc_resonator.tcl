@@ -888,7 +888,7 @@ label_at node2_n [expr {$live_left + 0.15}] $bus_y(0,node2_n) metal3
 select top cell
 lassign [box values] left_edge low right_edge high
 puts "layout: core [on_grid [expr {($right_edge - $left_edge) / 200.0}]] x [on_grid [expr {($high - $low) / 200.0}]] um"
-writeall force
+writeall force gmc_resonator
 gds write gmc_resonator.gds
 puts "layout: wrote build/layout/gmc_resonator.gds"
 quit -noprompt

@@ -12,11 +12,11 @@ C {devices/opin.sym} -400 -240 0 0 {name=p3 lab=in_p}
 C {devices/opin.sym} -400 -210 0 0 {name=p4 lab=in_n}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=rail_tune}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -250 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -250 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -280 0 0 {name=l7 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 200 -220 0 0 {name=l8 sig_type=std_logic lab=pad_p}
-T {3.2 pF, about 20x the input of gm1 and the scaled element, k_in near 0.95; bottom plate (c1) on the pad} 290 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -50 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {5.0 pF, about 30x the input of gm1 and the scaled element, k_in near 0.97. Grown from 40 um for gain at ff_hot, where the extracted node 1 wiring costs K; bottom plate (c1) on the pad} 290 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -50 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -80 0 0 {name=l9 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 200 -20 0 0 {name=l10 sig_type=std_logic lab=pad_n}
 T {matches C1} 290 -60 0 0 0.2 0.2 {}
@@ -24,7 +24,7 @@ C {sky130_fd_pr/res_high_po.sym} 800 -250 0 0 {name=R1 W=0.35 L=100 model=res_hi
 C {devices/lab_pin.sym} 800 -280 0 0 {name=l11 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 800 -220 0 0 {name=l12 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {about 90 kohm: corner near 0.5 MHz, 3.5 nV/rtHz input-referred at 200 MHz} 890 -260 0 0 0.2 0.2 {}
+T {about 90 kohm: corner near 0.35 MHz, 3.5 nV/rtHz input-referred at 200 MHz} 890 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -50 0 0 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -80 0 0 {name=l14 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 800 -20 0 0 {name=l15 sig_type=std_logic lab=bias}

@@ -34,7 +34,7 @@ def main():
     axes.set_ylim(-20, 25)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("gain from the pads (dB)")
-    axes.set_title("gmc_bpf at tt, schematic, signoff sim of the tuning and trim benches", fontsize=9)
+    axes.set_title("gmc_bpf at tt, extracted core, signoff sim of the tuning and trim benches", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

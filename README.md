@@ -3,10 +3,12 @@
 gmc_bpf is a 200 MHz second-order Gm-C bandpass filter for IF channel selection in a SKY130
 receiver. Its resonator is a gyrator-C of Nauta inverter transconductors. You tune f0 with the
 vtune pin, whose voltage a regulator copies onto the inverter rail, and Q is set by a second
-regulator that holds an auxiliary rail a trimmed ratio of the tuning rail. The core is fully
+regulator that holds an auxiliary rail just below the tuning rail, by an offset that a trim ladder
+sets and a replica-inverter current makes follow the inverters' overdrive. The core is fully
 differential and symmetric, the follower gates are RC-filtered and both rails are decoupled with
 MIM capacitors, so regulator noise reaches the core as common mode, where the common-mode
-inverters reject it. A 4-bit trim register (qtrim, on the 1.8 V logic supply) selects the ratio.
+inverters reject it. A 4-bit trim register (qtrim, on the 1.8 V logic supply) selects the ladder tap. The
+resonator core (gmc_resonator) is drawn in Magic and every bench simulates its extracted netlist.
 
 ```
  vtune ─► divider 2/3 ─► soft start ─► op-amp A ─► RC ─► native follower ─┬─► rail_tune
@@ -17,10 +19,11 @@ inverters reject it. A 4-bit trim register (qtrim, on the 1.8 V logic supply) se
                                            op-amp B ─► RC ─► native follower ─► rail_aux
                                               ▲ (−)                             │
                                               └── tap ◄── trim ladder ◄─────────┘
-                                                            ▲ sel[15:0] (sky130_fd_sc_hd buffers)
+                                                            ▲      ▲ replica current (rail_tune)
+                                                            │ sel[15:0] (sky130_fd_sc_hd buffers)
                   clk, rst_n, load, code[3:0] ──────────── qtrim (vccd)
 
- inp/inn ─► input coupler ─► gm1 (4 units) ─► node 1 (C1) ─► OTA_a (8 units) ─► node 2 (C2)
+ inp/inn ─► input coupler ─► gm1 (4.45 units) ─► node 1 (C1) ─► OTA_a (8 units) ─► node 2 (C2)
                                               │  ▲   ▲                             │
                                outp/outn ◄────┘  │   └─ gm2 (1 unit, damping)      │
                                                  └────── OTA_b (8 units) ◄─────────┘
@@ -28,91 +31,138 @@ inverters reject it. A 4-bit trim register (qtrim, on the 1.8 V logic supply) se
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) in one run of
-`signoff run signoff/gmc_bpf.toml` on commit 61a8c40, on 2026-12-23, which ended SIGNOFF OPEN.
-Q and gain are taken after trim at 27 C and 3.3 V, with vtune alone retuned to f0 = 200 MHz at the
-corner. Mismatch figures are the worst of 10 fixed-seed samples at tt. The trim bench repeats
-the trim point after the corner step, and in every sample the output offset (up to 3.7 mV) and Q
-came back unchanged, so both steps saw one mismatch draw.
+The figures below come from one run of `signoff run signoff/gmc_bpf.toml` on the work that this
+README describes, on 2026-12-23, which ended SIGNOFF OPEN with every transistor row met and only
+the model, logic and flow rows open. Every bench in that run simulates the extracted core
+(gmc_resonator from its Magic layout, capacitance extracted) with every other block as its
+schematic, so each row says "extracted core". You can see it in any run's deck: the netlist of
+the cells, for example build/signoff/gmc_bpf/spec/tuning/tt/cells.spice, opens with
+`* gmc_resonator, extracted by Magic`. The sign-off tool labels such a mixed run "schematic" in
+its table, because the other blocks are not drawn. Q and gain are taken after trim at 27 C and
+3.3 V, with vtune alone retuned to f0 = 200 MHz at the corner. Mismatch rows are the worst of 10
+fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| f0 at vtune 1.2 V (MHz) | at most 180 | 105.3 | 36.3 | 92.9 | 156.7 | tuning |
-| f0 at vtune 1.8 V (MHz) | at least 220 | 309.1 | 279.3 | 246.6 | 324.9 | tuning |
-| Q after trim | 6.5 to 9.5 | 7.90 | 7.07 | 8.65 | 7.71 | trim |
-| Q after trim, mismatch | 6.5 to 9.5 | 7.86 to 8.11 | | | | trim |
-| gain at f0 (dB) | 10 to 14 | 11.45 | 10.82 | 12.42 | 10.93 | trim |
-| input noise at f0 (nV/rtHz) | at most 30 | 25.4 | 22.1 | 27.0 | 29.3 | noise |
-| regulator share of output noise, mismatch (%) | at most 10 | 0.002 | | | | noise |
-| IM3, two 20 mV tones (dBc) | at most -40 at tt | -40.4 | -41.6 | -40.5 | -38.3 (stretch row missed) | im3 |
-| phase margin, tuning loop (deg) | at least 45 | 82.7 | 83.1 | 83.0 | 77.9 | stability |
-| phase margin, auxiliary loop (deg) | at least 45 | 91.7 | 83.2 | 95.5 | 92.5 | stability |
-| start-up settle time (us) | at most 20 | 10.4 | 15.4 | 13.5 | 7.9 | startup |
-| rail peak in start-up (V) | at most 1.95 | 1.799 | 1.799 | 1.799 | 1.798 | startup |
-| power from 3.3 V (mW) | at most 10 at tt | 7.94 | | | | power |
-| gain of the whole circuit in time (dB) | 10 to 14 | 11.30 | 10.63 | 12.21 | 10.74 | system |
+| f0 at vtune 1.2 V (MHz), extracted core | at most 180 | 88.4 | 24.5 | 79.4 | 143.8 | tuning |
+| f0 at vtune 1.8 V (MHz), extracted core | at least 220 | 288.1 | 255.3 | 233.2 | 307.7 | tuning |
+| Q after trim, extracted core | 6.5 to 9.5 | 7.82 | 7.76 | 7.99 | 7.24 | trim |
+| Q after trim, 10 mismatch samples, extracted core | 6.5 to 9.5 | 7.81 to 8.20 | 7.47 to 7.76 | 7.78 to 7.99 | 7.19 to 7.40 | trim |
+| gain at f0 (dB), extracted core | 10 to 14 | 11.15 | 11.22 | 11.35 | 10.35 | trim |
+| input noise at f0 (nV/rtHz), extracted core | at most 30 | 24.0 | 21.9 | 26.0 | 26.7 | noise |
+| regulator share of output noise, 10 samples at tt (%) | at most 10 | 0.0008 | | | | noise |
+| IM3, two 20 mV tones (dBc), extracted core | at most -40 at tt | -41.2 | -37.1 | -43.7 | -40.3 | im3 |
+| phase margin, tuning loop (deg) | at least 45 | 65.7 | 67.5 | 67.7 | 60.0 | stability |
+| phase margin, auxiliary loop (deg) | at least 45 | 73.5 | 66.2 | 79.5 | 73.4 | stability |
+| start-up settle time (us) | at most 20 | 10.5 | 15.4 | 13.4 | 7.8 | startup |
+| rail peak in start-up (V) | at most 1.95 | 1.814 | 1.814 | 1.814 | 1.818 | startup |
+| power from 3.3 V (mW), extracted core | at most 10 at tt | 8.64 | | | | power |
+| gain of the whole circuit in time (dB), extracted core | 10 to 14 | 10.97 | 11.02 | 11.16 | 10.15 | system |
 
-Rows that the specification binds to the extracted core are met on the schematic only, because
-the core is not laid out yet. The model, the logic bench and reset test, the logic flow and the
-four planted faults are not built yet. Each such item, and every row not met, is in
-signoff/pending, which CI prints.
+IM3 at every corner is a stretch row, missed at ss_cold. Over the 40 trim runs of the mismatch
+row the kept codes lie between 5 and 10. The drawn core passes its own sign-off,
+`signoff run signoff/gmc_resonator.toml`, which ended SIGNOFF PASS in the same work: zero DRC
+errors in the KLayout deck and in Magic's full rules, an LVS match (dummies dropped), the planted
+C1 via fault caught by LVS, and the core alone on its extracted netlist at:
 
-A drift run (`make drift`, schematic, tt) trims at 27 C and 3.3 V to code 7 and Q = 7.90, then
-retunes vtune alone. Q is 6.96 with 10.43 dB of gain at -20 C and 8.13 with 11.65 dB at 85 C.
-The -0.94 change at -20 C is outside the +/-0.8 drift budget, so the offset generator is to be
-replaced by one that tracks the inverter thresholds.
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| core f0 at rail_tune 1.2 V (MHz) | at most 180 | 87.0 | 24.1 | 78.1 | 141.8 | core |
+| core f0 at rail_tune 1.8 V (MHz) | at least 220 | 284.6 | 252.7 | 230.2 | 303.4 | core |
+
+The core is 17,778 um2 with 1.46 pF of extracted wiring in all. The model, the logic bench and
+reset test, the logic flow and three planted faults are not built yet, and a few design targets
+are missed (IM3 of -42 dBc at tt, IM3 at every corner, the 0.5 dB raise of the gain constant, the
+noise and rail-impedance budgets). Each is in signoff/pending, which CI prints, and the attempts
+are in doc/design_notes.md.
+
+A drift run (`make drift`, extracted core) trims at 27 C and 3.3 V and then retunes vtune alone
+at -20 and 85 C. The change of Q from its trimmed value is:
+
+| Process and supply | -20 C | 85 C |
+|---|---|---|
+| tt, 3.3 V | -0.34 | -0.28 |
+| ss, 3.0 V | -0.41 | -0.17 |
+| ff, 3.6 V | -0.12 | -0.68 |
+
+Every change lies inside the +/-0.8 drift budget. Over the mismatch samples of the sign-off run
+the worst is -0.78 at ff_hot. A 100-sample trim run at tt (`make mismatch`, extracted core) kept
+codes 5 to 11, with 3 sigma of the required delta between codes 5 and 10. The runs at the
+crossings of the ranges (`make crossings`) met every row, and their table is in
+doc/design_notes.md.
 
 ![Response at tt](doc/figures/response_tt.png)
 
+![Layout of gmc_resonator](doc/figures/gmc_resonator_layout.png)
+
+Both figures are generated: the response by `make plots` (doc/figures/plot_response.py, from
+`signoff sim` of the tuning and trim benches at tt on the extracted core) and the layout by
+`make layout-plot` (layout/plot_layout.py, from the GDS that the Magic script writes).
+
 ## Use
 
-You need ngspice 45 with its d_cosim plug-in, xschem with the SKY130 PDK under `PDK_ROOT`,
-Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off tool
-`signoff`, which this project needs and does not contain. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending.
+You need ngspice 45 with its d_cosim plug-in, xschem with the SKY130 PDK under `PDK_ROOT`, Magic,
+Netgen and KLayout, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, GNU patch,
+and the sign-off tool `signoff`, which this project needs and does not contain. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+in signoff/pending.
 
-Build every netlist from the xschem sources and the trim logic image from the RTL:
+Build every netlist from the xschem sources, the trim logic image from the RTL and the core's
+layout (build/layout/gmc_resonator.gds) from its Magic script:
 
     make
 
-Run the unit tests of the measurement code and then the whole sign-off, at all four corners:
+Run the unit tests of the measurement code and then both sign-off runs, the drawn core
+(signoff/gmc_resonator.toml) and the whole filter (signoff/gmc_bpf.toml), at all four corners:
 
     make check
 
 `.ci/run` installs what the build uses and runs the same steps from a clean tree. While you work
-on one bench, `signoff sim signoff/gmc_bpf.toml BENCH --corner tt` runs it at one corner, and
-`make plots` redraws the datasheet figure. The datasheet (doc/datasheet.md) gives the tuning law,
-the trim procedure and the source of each figure.
+on one bench, `signoff sim signoff/gmc_bpf.toml BENCH --corner tt` runs it at one corner. Longer
+runs stay outside CI and are recorded in doc/design_notes.md:
+
+| Target | What it runs |
+|---|---|
+| `make drift` | the trim bench at tt, ss_cold and ff_hot, each at -20, 27 and 85 C |
+| `make crossings` | the tuning, stability, startup and trim benches at the crossings of the ranges (benches/crossings.toml) |
+| `make mismatch` | the trim bench with 100 mismatch samples at tt |
+| `make plots`, `make layout-plot` | the datasheet's response figure and the layout figure |
+
+The datasheet (doc/datasheet.md) gives the tuning law, the trim procedure and the source of each
+figure.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells with symbols: nauta_ota, input_coupler, opamp, rail_driver, divider, soft_start, trim_ladder, bias |
+| xschem/ | leaf cells with symbols: nauta_ota, nauta_ota_scaled, input_coupler, opamp, rail_driver, divider, soft_start, trim_ladder, offset_generator, bias |
 | spice/ | hand-written levels: gmc_resonator, regulator, gmc_bpf, the next section's input (section_load) and the d_cosim link to qtrim |
+| layout/ | the Magic script of the drawn core and the script of its figure |
 | rtl/ | qtrim.sv, the trim register and one-hot decode |
-| benches/ | ngspice decks and the shared testbench fixture |
-| scripts/ | trim search, command benches, post scripts and measurement code |
-| tests/ | unit tests of the measurement code |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| benches/ | every bench, named after the figures it prints (decks, command benches and post scripts), the shared bench module filter_bench.py, the testbench fixture and the crossing corners |
+| tests/ | unit tests of the measurement code, and tests/faults with the planted layout fault |
+| signoff/ | both sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and figures |
 
 ## CPU time
 
-Each bench was run once at tt by `signoff sim ... --corner tt --samples 0` on the schematic, and
-timed with `/usr/bin/time` (user plus system seconds of signoff and its ngspice processes).
+Each bench was run once at tt on the extracted core by `signoff sim CONFIG BENCH --corner tt
+--samples 0`, all nine at once on 8 cores, and timed with `/usr/bin/time` (user plus system seconds
+of signoff and its ngspice processes).
 
-| Bench | CPU seconds |
-|---|---|
-| tuning | 8 |
-| trim | 44 |
-| noise | 46 |
-| im3 | 98 |
-| stability | 59 |
-| startup | 40 |
-| power | 45 |
-| system | 66 |
+| Bench | Configuration | CPU seconds |
+|---|---|---|
+| core | gmc_resonator | 9 |
+| tuning | gmc_bpf | 13 |
+| trim | gmc_bpf | 70 |
+| noise | gmc_bpf | 75 |
+| im3 | gmc_bpf | 135 |
+| stability | gmc_bpf | 93 |
+| startup | gmc_bpf | 53 |
+| power | gmc_bpf | 73 |
+| system | gmc_bpf | 93 |
 
-The whole sign-off run above took 5.6 minutes on 8 cores, with 39 CPU minutes. No bench has been
-timed on an extracted core yet.
+The whole run of signoff/gmc_resonator.toml (DRC, LVS, extraction, the core bench at four corners
+and the layout fault) took 13 seconds on 8 cores, with 37 CPU seconds. The whole run of
+signoff/gmc_bpf.toml, with 40 trim runs and 10 noise samples on the extracted core, took
+11.7 minutes on 8 cores, with 88 CPU minutes.

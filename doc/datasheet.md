@@ -1,10 +1,11 @@
 # gmc_bpf datasheet
 
 gmc_bpf is a second-order Gm-C bandpass filter, tunable around 200 MHz, for IF channel selection
-in a SKY130 receiver. It is built from 21 copies of one Nauta inverter transconductor, two
-cap_mim_m3_1 capacitors a side, two supply regulators and a 4-bit Q trim. Every figure in this
-datasheet is simulated on the schematic. None comes from an extracted layout yet, and none from
-silicon.
+in a SKY130 receiver. It is built from 21 copies of one Nauta inverter transconductor and a
+scaled copy in the input transconductor, two cap_mim_m3_1 capacitors a side, two supply
+regulators and a 4-bit Q trim. The resonator core is drawn, and every figure in this datasheet is
+simulated with the core's extracted netlist (capacitance only) and the other blocks as
+schematics. None comes from silicon.
 
 ## Pins
 
@@ -32,14 +33,14 @@ qtrim runs on vccd (1.62 to 1.98 V) and drives sel through sky130_fd_sc_hd buffe
 
 f0 follows the inverter transconductance, which rises with rail_tune above the sum of the two
 threshold voltages, so f0 rises monotonically with vtune. The regulator holds rail_tune within a
-few millivolts of vtune. Near 200 MHz the slope is about 340 MHz/V at tt.
+few millivolts of vtune. Between the ends of the pin the slope averages about 330 MHz/V at tt.
 
 | Corner | f0 at 1.2 V | f0 at 1.8 V | vtune for 200 MHz after trim |
 |---|---|---|---|
-| tt (3.3 V, 27 C) | 105.3 MHz | 309.1 MHz | 1.478 V |
-| ss_cold (3.0 V, -20 C) | 36.3 MHz | 279.3 MHz | 1.600 V |
-| ss_hot (3.0 V, 85 C) | 92.9 MHz | 246.6 MHz | 1.61 V |
-| ff_hot (3.6 V, 85 C) | 156.7 MHz | 324.9 MHz | 1.36 V |
+| tt (3.3 V, 27 C) | 88.4 MHz | 288.1 MHz | 1.532 V |
+| ss_cold (3.0 V, -20 C) | 24.5 MHz | 255.3 MHz | 1.658 V |
+| ss_hot (3.0 V, 85 C) | 79.4 MHz | 233.2 MHz | 1.662 V |
+| ff_hot (3.6 V, 85 C) | 143.8 MHz | 307.7 MHz | 1.407 V |
 
 f0 at both ends comes from the tuning bench with trim code 8. The vtune for 200 MHz comes from
 the trim bench, after trim. Both are from the sign-off run named in the README.
@@ -47,9 +48,12 @@ the trim bench, after trim. Both are from the sign-off run named in the README.
 ## Q trim procedure
 
 Q depends on the balance of output conductance and negative conductance at the two resonator
-nodes, which process and mismatch move. The auxiliary rail sets that balance, and the trim code
-selects it, with rail_aux = rail_tune (1 + delta) and delta from -3.55 % at code 0 to -0.68 % at
-code 15 in steps of about 0.19 %. Q rises with the code.
+nodes, which process, temperature and mismatch move. The auxiliary rail sets that balance, with
+rail_aux = rail_tune (1 + delta). The trim code selects a ladder tap, and a current from a replica
+inverter on rail_tune adds about 30 % of delta, so delta follows the inverter overdrive over
+temperature. The steps are 0.19 % of delta from code 4 to code 11 and grow to 0.40 % at each end.
+At tt and 27 C code 4 gives -2.49 %, code 7 -1.92 % and code 8 -1.72 % (trim bench). Q rises with
+the code, by about 0.4 a code near the centre.
 
 Trim once per die at 27 C and 3.3 V:
 
@@ -72,20 +76,27 @@ input coupler and gm1, input driven from 50 ohm a side. Ranges are over the four
 
 | Parameter | Value | Source |
 |---|---|---|
-| Q after trim | 7.07 to 8.65, 7.86 to 8.11 over 10 mismatch samples at tt | trim bench |
-| Q at -20 C and 85 C, trimmed at 27 C, tt | 6.96 and 8.13 | trim bench, drift run |
-| gain at f0, pads to outputs | 10.8 to 12.4 dB | trim bench |
-| gain in the whole circuit, trim loaded through qtrim | 10.6 to 12.2 dB | system bench |
-| input noise at f0 | 22.1 to 29.3 nV/rtHz (25.4 at tt) | noise bench, .noise |
-| regulator share of output noise | 0.002 % worst over 10 mismatch samples at tt | noise bench, .noise |
-| IM3, two 20 mV differential-peak tones at 200 and 202 MHz | -40.4 dBc at tt, -38.3 to -41.6 dBc over the corners | im3 bench |
-| phase margin of the tuning and auxiliary loops | at least 77.9 degrees | stability bench |
-| rail impedance at 2 MHz | 4.3 to 14.2 ohm (rail_tune), 8.6 to 24.0 ohm (rail_aux) | stability bench |
-| start-up settle time, both rails within 1 % | 7.9 to 15.4 us | startup bench |
-| highest rail voltage during start-up | 1.799 V | startup bench |
-| supply current and power at tt | 2.41 mA, 7.94 mW | power bench, transient |
+| Q after trim | 7.24 to 7.99, 7.19 to 8.20 over 10 mismatch samples at every corner | trim bench |
+| kept trim code | 5 to 10 over 10 mismatch samples at every corner | trim bench |
+| change of Q from 27 C to -20 C and to 85 C, vtune retuned | -0.34 and -0.28 at tt, -0.41 and -0.17 at ss, -0.12 and -0.68 at ff | trim bench, make drift |
+| gain at f0, pads to outputs | 10.35 to 11.35 dB | trim bench |
+| gain in the whole circuit, trim loaded through qtrim | 10.15 to 11.16 dB | system bench |
+| input noise at f0 | 21.9 to 26.7 nV/rtHz (24.0 at tt) | noise bench, .noise |
+| regulator share of output noise | 0.0008 % worst over 10 mismatch samples at tt | noise bench, .noise |
+| IM3, two 20 mV differential-peak tones at 200 and 202 MHz | -41.2 dBc at tt, -37.1 to -43.7 dBc over the corners | im3 bench |
+| phase margin of the tuning and auxiliary loops | at least 60.0 and 66.2 degrees | stability bench |
+| rail impedance at 2 MHz, worst over vtune and codes | 4.6 to 16.8 ohm (rail_tune), 7.7 to 23.0 ohm (rail_aux) | stability bench |
+| start-up settle time, both rails within 1 % | 7.8 to 15.4 us | startup bench |
+| highest rail voltage during start-up | 1.818 V | startup bench |
+| power at tt | 8.64 mW | power bench, transient |
+| area of the drawn core | 17,778 um2 | Magic layout, signoff/gmc_resonator.toml |
 
-All figures come from the sign-off run named in the README, except the drift figures, which come
-from `make drift`. The stability bench covers vtune 1.2 and 1.8 V with codes 0 and 15 and with
-vccd at 0 (no tap switch on). The startup bench ramps vdd in 1, 10 and 100 us with vtune 1.8 V and
-code 15, and once in 10 us with vccd held at 0.
+All figures come from the sign-off run named in the README, on the extracted core, except the
+drift figures, which come from `make drift` on the same design. The stability bench covers vtune
+1.17 and 1.815 V, just past both ends of the pin, with codes 0 and 15 and with vccd at 0 (no tap
+switch on). The startup bench ramps vdd in 1, 10 and 100 us with vtune 1.815 V and code 15, and
+once in 10 us with vccd held at 0.
+
+At ff_hot the gain at f0 is within 0.35 dB of its lower limit and the whole-circuit gain within
+0.15 dB, because the drawn wiring loads node 1. Gain, not Q, binds first at every corner: it
+reaches 10 dB at Q of 6.7 to 7.0.

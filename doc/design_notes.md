@@ -2,9 +2,11 @@
 
 Each entry is a design failure met while building gmc_bpf, with its cause and the fix. Figures
 name the run that made them and whether they come from the schematic, the model or an extracted
-layout. Every figure here is from the schematic. Figures marked as block benches come from unit
-benches that were run while the blocks were designed, with ideal sources around the block. Those
-decks are not part of the project, so the sign-off benches are the ones to rerun.
+layout. Figures are from the schematic unless an entry says that they come from the extracted
+core, which every sign-off bench simulates once the core was drawn. Figures marked as block
+benches come from unit benches that were run while the blocks were designed, with ideal sources
+around the block. Those decks are not part of the project, so the sign-off benches are the ones
+to rerun.
 
 ## Resonator Q far above g/g2 with no trim
 
@@ -150,6 +152,9 @@ steps:
    between Rtop and Rbot (about 1.6 % each) and rescale Cbot so that Ctop Rtop = Cbot Rbot still
    holds.
 
+On the final design (resized unit, Rcentre 5.4 um, extracted core) `make drift` gives -0.34 and
+-0.28 at tt, -0.41 and -0.17 at ss and -0.12 and -0.68 at ff, at -20 and 85 C.
+
 ## Trim range against mismatch
 
 With 16 equal steps of 0.19 % the first cut kept codes 2 to 12 over 10 mismatch samples at tt,
@@ -177,6 +182,22 @@ coarse units, mostly in their contact heads, so wider units are the next lever i
 tight. Together with the required delta the spread is about 0.27 % sigma, and 3 sigma spans about
 0.8 % either side of each corner's nominal code, which stays between codes 2 and 13.
 
+After the unit was resized and Rcentre lengthened to 5.4 um, the sign-off run (extracted core,
+10 samples at every corner) kept codes 6 to 9 at tt, 7 to 10 at ss_cold and ss_hot and 5 to 8 at
+ff_hot, with the required delta from -2.03 to -1.72 % at tt, -1.79 to -1.50 % at ss and -2.29 to
+-1.93 % at ff. At tt and 27 C code 4 gives -2.49 %, code 7 -1.92 %, code 8 -1.72 % and code 12
+-0.93 % (trim bench).
+
+`make mismatch` ran the trim bench with 100 fixed-seed samples at tt on the extracted core. The
+required delta has a mean of -1.825 % and a sigma of 0.114 %, so 3 sigma spans -2.17 to -1.48 %,
+which lies between codes 5 and 10. The kept codes were:
+
+| Code | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|
+| Samples | 1 | 17 | 31 | 28 | 18 | 4 | 1 |
+
+Q at tt over the 100 samples lies between 7.81 and 8.20.
+
 ## Rail bumps before the soft start releases
 
 On a 100 us supply ramp at ss_cold both rails rise to about 0.6 V and fall back twice before the
@@ -195,20 +216,21 @@ their thick-oxide devices.
    threshold near 1.53 V.
 
 On a 1 us ramp the two events overlap while the op-amp's own bias is still settling, and the
-rails ring a few times before the first stage holds them. The startup bench (schematic) gives
-these bump peaks, the higher of the two rails before the final rise:
+rails ring a few times before the first stage holds them. The startup bench of the sign-off run
+(extracted core) gives these bump peaks, the highest voltage of either rail that it later falls
+back from by more than 0.1 V:
 
-| Ramp | ss_cold, first cut | ss_cold | ss_hot | tt |
-|---|---|---|---|---|
-| 1 us | 0.57 V | 0.89 V | 0.76 V | 0.79 V |
-| 10 us | 0.64 V | 0.75 V | 0.70 V | 0.74 V |
-| 100 us | 0.66 V | 0.70 V | 0.88 V | 0.70 V |
+| Ramp | ss_cold, first cut (schematic) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| 1 us | 0.57 V | 0.92 V | 0.89 V | 0.82 V | 0.88 V |
+| 10 us | 0.64 V | 0.74 V | 0.76 V | 0.70 V | 0.71 V |
+| 100 us | 0.66 V | 0.70 V | 0.70 V | 0.88 V | 0.60 V |
 
-At ff_hot the first bump reaches 0.79 V at 1 us, but on the 10 and 100 us ramps the false release
-lasts until the detector trips, so the rails rise with vdd from about 1.0 to 1.2 V and reach
-their final value without overshoot (peak 1.818 V). No change was made, because every bump stays
-below 1.0 V and the rails settle within the row at every corner. Note that the larger op-amp
-raised the bump on the 1 us ramp at ss_cold from 0.57 to 0.89 V, which leaves little margin.
+At ff_hot on the 10 and 100 us ramps the false release lasts until the detector trips, so the
+rails rise with vdd and reach their final value without overshoot (peak 1.818 V). No change was
+made, because every bump stays below 1.0 V and the rails settle within the row at every corner.
+Note that the larger op-amp raised the bump on the 1 us ramp from 0.57 to about 0.9 V, which
+leaves little margin.
 
 ## Rail impedance at 2 MHz
 
@@ -219,6 +241,80 @@ capacitor brought rail_aux at ss_hot to 17.1 ohm but cut the tuning margin at ff
 degrees, and 23 x 23 um with a 30 um nulling resistor reached 15.6 ohm with the auxiliary margin
 at ss_cold down to 10.5 degrees. The Miller capacitor stays at 28 x 28 um. The next lever is the
 follower's transconductance at light load, which is set by the bleed in rail_driver.
+
+## IM3 of the first cut, split into its parts
+
+The first cut's IM3 was split at tt with resonator block benches (schematic, ideal sources
+around the core). The resonator with ideal rails at the trimmed rail voltages, driven through
+the coupler and loaded by the next section, gave -41.2 dBc against -40.4 dBc from the whole
+analog top (im3 bench, Q 7.90). Taken as the phasor difference, the rail part alone is near
+-60 dBc, but it adds in phase with the largest term and so costs 0.8 dB. A quasi-static copy of
+the core (the same 21 units with node capacitors 1000 times larger, run at 200 kHz, Q set to 8
+by a linear negative resistor so that rail_aux keeps its trimmed ratio) gave the static part.
+The capacitance part is the phasor difference between the ideal-rail and the quasi-static runs.
+
+| Part (first cut, schematic, block benches) | tt (dBc) | ff_hot (dBc) |
+|---|---|---|
+| whole analog top (im3 bench) | -40.4 | -38.3 |
+| resonator with ideal rails, Q 8 | -40.9 | -37.8 |
+| static part | -45.7 | -38.8 |
+| capacitance part | -40.7 | -45.5 |
+
+At tt the product is mostly in quadrature with the tones, which is f0 moving with the swing
+because the gate capacitance of INV1 and INV2 (43 fF a unit) falls by 0.76 per V^2 of
+differential swing. At ff_hot it is mostly in phase, which is damping that rises with the swing.
+Port runs on one unit showed why: the negative conductance of the cross-coupled INV4 and INV5
+falls by 0.42 per V^2, against 0.13 for the self-connected INV3 and INV6, because the drain of a
+cross-coupled inverter swings against its own gate.
+
+## gm/go of INV3 to INV6 below 50 at ff_hot
+
+At the 200 MHz tuning point of ff_hot, gm/go of INV3 to INV6 was 43.8 with L = 1 um (first cut,
+inverter block bench), under the floor of 50. The PMOS of INV3 to INV6 is now 3.6/1.2 um, which
+gives 52.0 at ff_hot and keeps r = 0.5. The longer PMOS also halves the compression of INV4 and
+INV5 (0.22 per V^2). INV4 and INV5 longer than INV3 and INV6 cut the ff_hot product further, but
+loaded node 1 so much that f0 at 1.8 V and ss_hot or the gain constant was lost. A shorter NMOS in
+INV3 and INV6 than in INV4 and INV5 gave -39.7 to -40.6 dBc at ff_hot with ideal rails, but
+spread the required delta over process by 3.9 %, more than the ladder's 2.85 %, so all four are
+kept equal.
+
+## f0 moving with the swing at tt
+
+The NMOS of INV1 and INV2 is 1/0.5 um instead of 2/1 um. Its gm compresses (alpha3/alpha1 from
+-0.04 to -0.11 per V^2 at the tt tuning point), which offsets the rise of f0 from the falling gate
+capacitance, and its gate area drops to a quarter. At ff_hot, where the product is in phase,
+the same change costs about 1 dB (ideal rails). An NMOS of 0.35 um gave 0.5 dB more at tt but
+fails gm/go (43.7 at ff_hot), and the replica in the input coupler follows INV1.
+
+## Gain constant lost to node 1 capacitance
+
+With f0 at 1.8 V and ss_hot held near 233 MHz, K = k_in (g1 / g) sqrt(C2 / C1) falls with every
+femtofarad added to node 1. The longer INV3 to INV6 add about 15 fF a unit, and 13 unit outputs
+sit on node 1. A fifth gm1 element (nauta_ota_scaled, 0.45 of the unit, narrowest device 0.45 um)
+restores it, and C1 is cut to 1 x 6 um so that node 2 takes most of the MIM. Moving MIM from C1 to
+C2 raises K at a lower IM3 cost than a larger gm1, because it lowers the node 2 swing. In a block bench
+a full fifth unit loaded node 1 enough to need less C2 and gave only +0.36 dB. Noise decides how far K is
+raised, since the input noise at ff_hot must stay at or below 27 nV/rtHz.
+
+## IM3 target of -42 dBc at tt not reached
+
+Three versions of the core were built and run on the whole analog top (schematic, im3 bench, one
+sample). None reaches -42 dBc at tt with K raised by 0.5 dB, because any lever that adds
+capacitance per unit of gm is bounded by f0 at 1.8 V and ss_hot, and each 1 dB of K costs 2 dB
+of IM3. The third version was kept for the schematic, because it met the specification's -40 dBc at tt
+with 0.8 dB of margin. Its capacitors were later recentred on the extracted core (see Capacitors
+recentred on the extracted core).
+
+| Version | C1, C2 a side | Scaled element | Coupler | IM3 tt | IM3 ff_hot | K tt | Noise ff_hot |
+|---|---|---|---|---|---|---|---|
+| first cut | 1 x 8 um, 2 x 12 um | none | 40 um | -40.39 | -38.29 | -6.50 | 29.3 |
+| 1 | 1 x 8 um, 2 x 9.5 um | 0.6 | 50 um | -40.30 | -38.00 | -6.16 | 26.10 |
+| 2 | 1 x 4 um, 2 x 10.7 um | 0.45 | 40 um | -40.02 | -38.21 | -5.90 | 26.58 |
+| 3 (kept) | 1 x 6 um, 2 x 10.3 um | 0.45 | 40 um | -40.78 | -38.63 | -6.15 | 26.83 |
+
+IM3 is in dBc, K in dB and noise in nV/rtHz. ss_cold fell from -41.6 to -38.1 dBc in the kept
+version. Block benches of the second version with ideal rails show about 1.7 dB of that beyond
+the cost of the higher K, and its cause is not isolated yet.
 
 ## Bench artefacts
 
@@ -244,5 +340,46 @@ cross PMOS in the PMOS row on one shared rail_aux well at the axis and short out
 array was folded into four rows on two channels with metal3 buses at a 1.6 um pitch. Node 1 now
 carries 237 fF effective a side (23.7 fF of it p to n) and node 2 199 fF, matched within 0.5 %.
 Of node 1's load, 164 fF is inside the 13 units that touch it, so further cuts need a different
-device-level layout. The capacitors C1 and C2 were resized to take the measured wiring into
-account.
+device-level layout.
+
+## Capacitors recentred on the extracted core
+
+The kept unit sizing (third version above) had its C1 and C2 sized against the estimated wire
+loads of 30 and 25 fF. With the redrawn core extracted, f0 of the core alone at rail_tune 1.8 V
+and ss_hot fell to 205 MHz (core bench), under the 220 MHz row. C1 was cut to one 2 x 2 um MIM a
+side, the smallest that keeps a C1 top-plate via in the layout, and C2 to two 7.2 x 7.2 um a side,
+so the measured wiring now stands in for most of the MIM. That gave 233.9 MHz in the tuning bench
+at ss_hot (extracted core), with IM3 of -40.75 dBc at tt and -40.17 dBc at ff_hot, but the gain at
+ff_hot and 85 C fell to 10.14 dB at Q 7.23 (trim bench with --at temp=85, ff_hot, extracted core),
+because the wiring sits mostly on node 1 and so lowers sqrt(C2 / C1). The ladder's Rcentre was
+lengthened from 3.0 to 5.4 um, so that a typical die again keeps code 7 or 8. A narrower mirror
+output in the offset generator (0.55 um) did not move the ff_hot drift at 85 C (-0.69) and made the
+ss_cold drift at -20 C worse (-0.49 against -0.41), so it stays at 0.62 um. The input coupler was
+grown from 40 to 50 um a side, which raised the gain at ff_hot and 85 C to 10.49 dB and cost
+0.4 dB of IM3 at tt (-40.64 dBc). These figures come from `signoff sim` runs of the trim and im3
+benches on the extracted core, one sample each.
+
+## Crossings of the ranges
+
+`make crossings` ran the tuning, stability, startup and trim benches once (one sample, extracted
+core) at four conditions that the specification's ranges allow beyond the sign-off corners: ff at
+-20 C and 3.6 V with low R and C (ff_cold), ff at 85 C and 3.0 V (ff_hot_low_supply), ss at -20 C
+and 3.0 V with low R and C (ss_cold_low_passives), and ff at 85 C and 3.6 V with high R and C
+(ff_hot_high_passives). The corners are in benches/crossings.toml.
+
+| Figure | ff_cold | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives | Limit |
+|---|---|---|---|---|---|
+| f0 at vtune 1.2 V (MHz) | 104.5 | 143.8 | 25.4 | 140.1 | at most 180 |
+| f0 at vtune 1.8 V (MHz) | 359.6 | 307.7 | 261.5 | 300.8 | at least 220 |
+| Q after trim | 7.80 | 7.23 | 7.36 | 7.23 | 6.5 to 9.5 |
+| change of Q from the 27 C trim | -0.12 | -0.69 | -0.65 | -0.94 | budget +/-0.8 |
+| gain at f0 (dB) | 11.14 | 10.34 | 10.50 | 10.60 | 10 to 14 |
+| phase margin, tuning and auxiliary loops (deg) | 60.1, 64.3 | 58.6, 73.8 | 58.0, 69.4 | 70.7, 76.0 | at least 45 |
+| start-up settle (us) | 7.8 | 7.9 | 10.0 | 13.5 | at most 20 |
+| rail peak in start-up (V) | 1.814 | 1.820 | 1.816 | 1.814 | at most 1.95 |
+
+No block stopped working and no row of the specification is missed at a crossing, so no case was
+added as a row. The drift at ff with high R and C (-0.94) is outside the +/-0.8 drift budget,
+though Q stays inside 6.5 to 9.5. The trim there keeps a code whose Q is 8.17 and the replica
+share was set at the sign-off corners, where ff pairs with low R and C. It is listed in
+signoff/pending as a budget row.
