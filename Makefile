@@ -24,10 +24,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 logic: build/qtrim.vvp
 
-# the drawn core, rebuilt from scratch on every run
+# the drawn core, rebuilt from scratch on every run, with Magic's output in build/layout.log
 layout:
 	rm -rf build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gmc_resonator.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gmc_resonator.tcl \
+		> build/layout.log 2>&1 || { tail -n 30 build/layout.log; exit 1; }
+	@test -s build/layout/gmc_resonator.gds || { tail -n 30 build/layout.log; echo "no GDS written"; exit 1; }
+	@grep '^layout:' build/layout.log
 
 # layout figure for the datasheet
 layout-plot: layout

@@ -547,22 +547,23 @@ while 1 {
     set room 0
     set fits 1
     for {set r 0} {$r < 4} {incr r} {
-        set room [expr {$room + 2 * $half_slots - [llength $centre_units($r)]}]
+        set room [expr {$room + 2 * ((2 * $half_slots - [llength $centre_units($r)]) / 2)}]
         if {[llength $centre_units($r)] > 2 * $half_slots} { set fits 0 }
     }
     if {$fits && $room >= $ab_units} break
     incr half_slots
 }
 
-# spread OTA_a and OTA_b evenly over the rows, a and b in proportion in each
+# Spread OTA_a and OTA_b over the rows in pairs, so that every row holds an
+# even count and its a and b units balance about the lane.
 for {set r 0} {$r < 4} {incr r} { set row_units($r) 0 }
-for {set unit 0} {$unit < $ab_units} {incr unit} {
+for {set pair 0} {$pair < $ab_units / 2} {incr pair} {
     set best -1
     for {set r 0} {$r < 4} {incr r} {
-        if {$row_units($r) + [llength $centre_units($r)] >= 2 * $half_slots} continue
+        if {$row_units($r) + [llength $centre_units($r)] + 2 > 2 * $half_slots} continue
         if {$best < 0 || $row_units($r) < $row_units($best)} { set best $r }
     }
-    incr row_units($best)
+    incr row_units($best) 2
 }
 set a_counts {}
 set b_counts {}
