@@ -31,9 +31,9 @@ resonator core (gmc_resonator) is drawn in Magic and every bench simulates its e
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/gmc_bpf.toml` on the work that this
-README describes, on 2026-12-23, which ended SIGNOFF OPEN with every transistor row met and only
-the model, logic and flow rows open. Every bench in that run simulates the extracted core
+The figures below come from one run of `.ci/run` on a clean clone of the work that this README
+describes, on 2026-12-23. Its `signoff run signoff/gmc_bpf.toml` ended SIGNOFF OPEN with every
+transistor row met and only the model, logic and flow rows open. Every bench in that run simulates the extracted core
 (gmc_resonator from its Magic layout, capacitance extracted) with every other block as its
 schematic, so each row says "extracted core". You can see it in any run's deck: the netlist of
 the cells, for example build/signoff/gmc_bpf/spec/tuning/tt/cells.spice, opens with
@@ -44,24 +44,24 @@ fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| f0 at vtune 1.2 V (MHz), extracted core | at most 180 | 88.4 | 24.5 | 79.4 | 143.8 | tuning |
-| f0 at vtune 1.8 V (MHz), extracted core | at least 220 | 288.1 | 255.3 | 233.2 | 307.7 | tuning |
-| Q after trim, extracted core | 6.5 to 9.5 | 7.82 | 7.76 | 7.99 | 7.24 | trim |
-| Q after trim, 10 mismatch samples, extracted core | 6.5 to 9.5 | 7.81 to 8.20 | 7.47 to 7.76 | 7.78 to 7.99 | 7.19 to 7.40 | trim |
-| gain at f0 (dB), extracted core | 10 to 14 | 11.15 | 11.22 | 11.35 | 10.35 | trim |
+| f0 at vtune 1.2 V (MHz), extracted core | at most 180 | 88.5 | 24.5 | 79.4 | 143.8 | tuning |
+| f0 at vtune 1.8 V (MHz), extracted core | at least 220 | 288.2 | 255.3 | 233.3 | 307.7 | tuning |
+| Q after trim, extracted core | 6.5 to 9.5 | 7.82 | 7.76 | 8.00 | 7.24 | trim |
+| Q after trim, 10 mismatch samples, extracted core | 6.5 to 9.5 | 7.82 to 8.16 | 7.45 to 7.76 | 7.73 to 8.00 | 7.15 to 7.41 | trim |
+| gain at f0 (dB), extracted core | 10 to 14 | 11.15 | 11.23 | 11.35 | 10.36 | trim |
 | input noise at f0 (nV/rtHz), extracted core | at most 30 | 24.0 | 21.9 | 26.0 | 26.7 | noise |
-| regulator share of output noise, 10 samples at tt (%) | at most 10 | 0.0008 | | | | noise |
-| IM3, two 20 mV tones (dBc), extracted core | at most -40 at tt | -41.2 | -37.1 | -43.7 | -40.3 | im3 |
+| regulator share of output noise, 10 samples at tt (%) | at most 10 | 0.0006 | | | | noise |
+| IM3, two 20 mV tones (dBc), extracted core | at most -40 at tt | -41.1 | -37.1 | -43.7 | -40.3 | im3 |
 | phase margin, tuning loop (deg) | at least 45 | 65.7 | 67.5 | 67.7 | 60.0 | stability |
 | phase margin, auxiliary loop (deg) | at least 45 | 73.5 | 66.2 | 79.5 | 73.4 | stability |
 | start-up settle time (us) | at most 20 | 10.5 | 15.4 | 13.4 | 7.8 | startup |
 | rail peak in start-up (V) | at most 1.95 | 1.814 | 1.814 | 1.814 | 1.818 | startup |
 | power from 3.3 V (mW), extracted core | at most 10 at tt | 8.64 | | | | power |
-| gain of the whole circuit in time (dB), extracted core | 10 to 14 | 10.97 | 11.02 | 11.16 | 10.15 | system |
+| gain of the whole circuit in time (dB), extracted core | 10 to 14 | 10.98 | 11.03 | 11.17 | 10.16 | system |
 
 IM3 at every corner is a stretch row, missed at ss_cold. Over the 40 trim runs of the mismatch
-row the kept codes lie between 5 and 10. The drawn core passes its own sign-off,
-`signoff run signoff/gmc_resonator.toml`, which ended SIGNOFF PASS in the same work: zero DRC
+row the kept codes lie between 4 and 10. The drawn core passes its own sign-off,
+`signoff run signoff/gmc_resonator.toml`, which ended SIGNOFF PASS in the same CI run: zero DRC
 errors in the KLayout deck and in Magic's full rules, an LVS match (dummies dropped), the planted
 C1 via fault caught by LVS, and the core alone on its extracted netlist at:
 
@@ -76,7 +76,9 @@ are missed (IM3 of -42 dBc at tt, IM3 at every corner, the 0.5 dB raise of the g
 noise and rail-impedance budgets). Each is in signoff/pending, which CI prints, and the attempts
 are in doc/design_notes.md.
 
-A drift run (`make drift`, extracted core) trims at 27 C and 3.3 V and then retunes vtune alone
+The long runs below were made on the same circuit before the last reordering of OTA_a and OTA_b
+in the layout, which changed the extracted wiring by 0.04 %. A drift run (`make drift`, extracted
+core) trims at 27 C and 3.3 V and then retunes vtune alone
 at -20 and 85 C. The change of Q from its trimmed value is:
 
 | Process and supply | -20 C | 85 C |
@@ -86,7 +88,7 @@ at -20 and 85 C. The change of Q from its trimmed value is:
 | ff, 3.6 V | -0.12 | -0.68 |
 
 Every change lies inside the +/-0.8 drift budget. Over the mismatch samples of the sign-off run
-the worst is -0.78 at ff_hot. A 100-sample trim run at tt (`make mismatch`, extracted core) kept
+the worst is -0.77 at ff_hot. A 100-sample trim run at tt (`make mismatch`, extracted core) kept
 codes 5 to 11, with 3 sigma of the required delta between codes 5 and 10. The runs at the
 crossings of the ranges (`make crossings`) met every row, and their table is in
 doc/design_notes.md.
@@ -165,4 +167,5 @@ of signoff and its ngspice processes).
 The whole run of signoff/gmc_resonator.toml (DRC, LVS, extraction, the core bench at four corners
 and the layout fault) took 13 seconds on 8 cores, with 37 CPU seconds. The whole run of
 signoff/gmc_bpf.toml, with 40 trim runs and 10 noise samples on the extracted core, took
-11.7 minutes on 8 cores, with 88 CPU minutes.
+11.7 minutes on 8 cores, with 88 CPU minutes. A whole `.ci/run` on a clean clone, with both runs,
+the build and the tests, took 12.0 minutes on 8 cores.

@@ -37,9 +37,9 @@ few millivolts of vtune. Between the ends of the pin the slope averages about 33
 
 | Corner | f0 at 1.2 V | f0 at 1.8 V | vtune for 200 MHz after trim |
 |---|---|---|---|
-| tt (3.3 V, 27 C) | 88.4 MHz | 288.1 MHz | 1.532 V |
+| tt (3.3 V, 27 C) | 88.5 MHz | 288.2 MHz | 1.532 V |
 | ss_cold (3.0 V, -20 C) | 24.5 MHz | 255.3 MHz | 1.658 V |
-| ss_hot (3.0 V, 85 C) | 79.4 MHz | 233.2 MHz | 1.662 V |
+| ss_hot (3.0 V, 85 C) | 79.4 MHz | 233.3 MHz | 1.662 V |
 | ff_hot (3.6 V, 85 C) | 143.8 MHz | 307.7 MHz | 1.407 V |
 
 f0 at both ends comes from the tuning bench with trim code 8. The vtune for 200 MHz comes from
@@ -76,14 +76,14 @@ input coupler and gm1, input driven from 50 ohm a side. Ranges are over the four
 
 | Parameter | Value | Source |
 |---|---|---|
-| Q after trim | 7.24 to 7.99, 7.19 to 8.20 over 10 mismatch samples at every corner | trim bench |
-| kept trim code | 5 to 10 over 10 mismatch samples at every corner | trim bench |
+| Q after trim | 7.24 to 8.00, 7.15 to 8.16 over 10 mismatch samples at every corner | trim bench |
+| kept trim code | 4 to 10 over 10 mismatch samples at every corner | trim bench |
 | change of Q from 27 C to -20 C and to 85 C, vtune retuned | -0.34 and -0.28 at tt, -0.41 and -0.17 at ss, -0.12 and -0.68 at ff | trim bench, make drift |
-| gain at f0, pads to outputs | 10.35 to 11.35 dB | trim bench |
-| gain in the whole circuit, trim loaded through qtrim | 10.15 to 11.16 dB | system bench |
+| gain at f0, pads to outputs | 10.36 to 11.35 dB | trim bench |
+| gain in the whole circuit, trim loaded through qtrim | 10.16 to 11.17 dB | system bench |
 | input noise at f0 | 21.9 to 26.7 nV/rtHz (24.0 at tt) | noise bench, .noise |
-| regulator share of output noise | 0.0008 % worst over 10 mismatch samples at tt | noise bench, .noise |
-| IM3, two 20 mV differential-peak tones at 200 and 202 MHz | -41.2 dBc at tt, -37.1 to -43.7 dBc over the corners | im3 bench |
+| regulator share of output noise | 0.0006 % worst over 10 mismatch samples at tt | noise bench, .noise |
+| IM3, two 20 mV differential-peak tones at 200 and 202 MHz | -41.1 dBc at tt, -37.1 to -43.7 dBc over the corners | im3 bench |
 | phase margin of the tuning and auxiliary loops | at least 60.0 and 66.2 degrees | stability bench |
 | rail impedance at 2 MHz, worst over vtune and codes | 4.6 to 16.8 ohm (rail_tune), 7.7 to 23.0 ohm (rail_aux) | stability bench |
 | start-up settle time, both rails within 1 % | 7.8 to 15.4 us | startup bench |
@@ -92,11 +92,12 @@ input coupler and gm1, input driven from 50 ohm a side. Ranges are over the four
 | area of the drawn core | 17,778 um2 | Magic layout, signoff/gmc_resonator.toml |
 
 All figures come from the sign-off run named in the README, on the extracted core, except the
-drift figures, which come from `make drift` on the same design. The stability bench covers vtune
+drift figures, which come from `make drift` on the same circuit before the last reordering of
+OTA_a and OTA_b in the layout (0.04 % of the extracted wiring). The stability bench covers vtune
 1.17 and 1.815 V, just past both ends of the pin, with codes 0 and 15 and with vccd at 0 (no tap
 switch on). The startup bench ramps vdd in 1, 10 and 100 us with vtune 1.815 V and code 15, and
 once in 10 us with vccd held at 0.
 
-At ff_hot the gain at f0 is within 0.35 dB of its lower limit and the whole-circuit gain within
-0.15 dB, because the drawn wiring loads node 1. Gain, not Q, binds first at every corner: it
+At ff_hot the gain at f0 is within 0.36 dB of its lower limit and the whole-circuit gain within
+0.16 dB, because the drawn wiring loads node 1. Gain, not Q, binds first at every corner: it
 reaches 10 dB at Q of 6.7 to 7.0.

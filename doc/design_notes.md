@@ -182,10 +182,10 @@ coarse units, mostly in their contact heads, so wider units are the next lever i
 tight. Together with the required delta the spread is about 0.27 % sigma, and 3 sigma spans about
 0.8 % either side of each corner's nominal code, which stays between codes 2 and 13.
 
-After the unit was resized and Rcentre lengthened to 5.4 um, the sign-off run (extracted core,
-10 samples at every corner) kept codes 6 to 9 at tt, 7 to 10 at ss_cold and ss_hot and 5 to 8 at
-ff_hot, with the required delta from -2.03 to -1.72 % at tt, -1.79 to -1.50 % at ss and -2.29 to
--1.93 % at ff. At tt and 27 C code 4 gives -2.49 %, code 7 -1.92 %, code 8 -1.72 % and code 12
+After the unit was resized and Rcentre lengthened to 5.4 um, the sign-off run of the final CI
+(extracted core, 10 samples at every corner) kept codes 6 to 9 at tt, 7 to 10 at ss_cold and
+ss_hot and 4 to 8 at ff_hot, with the required delta from -1.99 to -1.73 % at tt, -1.76 to
+-1.53 % at ss and -2.24 to -1.93 % at ff. At tt and 27 C code 4 gives -2.49 %, code 7 -1.92 %, code 8 -1.72 % and code 12
 -0.93 % (trim bench).
 
 `make mismatch` ran the trim bench with 100 fixed-seed samples at tt on the extracted core. The
