@@ -16,10 +16,7 @@ xdecap_aux rail_aux 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=2 m=2
 
 * differential drive, 50 ohm a side, into the input coupler
 Vin drive 0 dc 0 ac 1
-Edrive_p drive_p 0 drive 0 0.5
-Edrive_n drive_n 0 drive 0 -0.5
-Rsource_p drive_p inp 50
-Rsource_n drive_n inn 50
+.include drive.spice
 xcoupler inp inn core_in_p core_in_n rail_tune 0 input_coupler
 
 * core, then the next section's input coupler and core as its load

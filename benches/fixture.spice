@@ -20,10 +20,7 @@ xload outp outn rail_tune rail_aux 0 section_load
 Rtune vtune_source vtune 100
 
 * differential drive, 50 ohm a side
-Edrive_p drive_p 0 drive 0 0.5
-Edrive_n drive_n 0 drive 0 -0.5
-Rsource_p drive_p inp 50
-Rsource_n drive_n inn 50
+.include drive.spice
 
 * rail impedance probes, zero except in impedance runs
 Irail_tune 0 rail_tune dc 0 ac {rail_tune_ac}
