@@ -8,8 +8,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/gmc_bpf.toml
 CORE_CONFIG := signoff/gmc_resonator.toml
 CROSSINGS := benches/crossings.toml
+FLOW_CONFIG := flow/qtrim/config.mk
+FLOW_RESULTS := build/flow/results/sky130hd/qtrim/base
+CURVES := benches/curves.toml
+CURVE_RUNS := build/signoff/curves
 
-.PHONY: all netlists logic layout layout-plot test signoff check drift crossings mismatch plots clean
+.PHONY: all netlists logic layout layout-plot flow flow-plot test signoff check drift crossings mismatch curves plots model-records results clean
 
 all: netlists logic layout
 
@@ -36,6 +40,19 @@ layout:
 # layout figure for the datasheet
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/gmc_resonator.gds -rd png=doc/figures/gmc_resonator_layout.png
+
+# qtrim through the stock OpenROAD flow, rebuilt from scratch, with the flow's output in build/flow.log
+flow:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf build/flow
+	@mkdir -p build/flow
+	cd build/flow && TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(FLOW_CONFIG) \
+		> ../flow.log 2>&1 || { tail -n 30 ../flow.log; exit 1; }
+	@test -s $(FLOW_RESULTS)/6_final.gds || { tail -n 30 build/flow.log; echo "no GDS written"; exit 1; }
+
+# layout figure of the routed trim logic
+flow-plot: flow
+	klayout -zz -r layout/plot_layout.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/figures/qtrim_layout.png -rd width=700
 
 build/qtrim.vvp: rtl/qtrim.sv
 	@mkdir -p build
@@ -64,11 +81,34 @@ crossings: all
 mismatch: all
 	signoff sim $(CONFIG) trim --corner tt --samples 100 --out build/signoff/mismatch
 
-# datasheet figure from the tuning and trim benches at tt
+# model bench at three temperatures of each process and 10 mismatch samples at tt, then the
+# model's long records; a failed run is listed in the records, so make goes on past it
+MODEL_RUNS := build/signoff/model_records
+
+model-records: all
+	-signoff sim $(CONFIG) model -j 4 --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0 \
+		--out $(MODEL_RUNS)/temperature
+	-signoff sim $(CONFIG) model -j 4 --corner tt --samples 10 --out $(MODEL_RUNS)/mismatch
+	$(PYTHON) model/records.py $(MODEL_RUNS) doc/model_records.md
+
+
+# datasheet curves, outside CI, each bench in its own folder because signoff sim empties its --out
+curves: all
+	signoff sim $(CURVES) law --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out $(CURVE_RUNS)/law
+	signoff sim $(CURVES) codes --corner tt --samples 0 --out $(CURVE_RUNS)/codes
+	signoff sim $(CURVES) spectrum --corner tt --samples 0 --out $(CURVE_RUNS)/spectrum
+	signoff sim $(CURVES) tones --corner tt --samples 0 --out $(CURVE_RUNS)/tones
+
+# datasheet figures: the response from the tuning and trim benches at tt, the rest from make curves
 plots: all
 	signoff sim $(CONFIG) tuning --corner tt
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	$(PYTHON) doc/figures/plot_response.py
+	$(PYTHON) doc/figures/plot_curves.py
+
+# README results table from the sign-off runs of make check
+results:
+	$(PYTHON) doc/results.py
 
 clean:
 	rm -rf build

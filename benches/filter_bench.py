@@ -154,20 +154,206 @@ def settling(time, signal, final, tolerance, reference):
     return max(0.0, settled_at - reference), float(signal.max())
 
 
-def noise_share(contributions, prefixes):
-    """Percentage of total output noise power from devices whose names start with any prefix."""
+def _noise_total(owner, contributions):
+    """Total output noise power, after checking every device's share."""
     if not contributions:
-        raise ValueError("noise_share: no device contributions")
+        raise ValueError(f"{owner}: no device contributions")
     values = np.array(list(contributions.values()), dtype=float)
     if not np.all(np.isfinite(values)) or np.any(values < 0):
-        raise ValueError("noise_share: a contribution is negative or not finite")
+        raise ValueError(f"{owner}: a contribution is negative or not finite")
     total = values.sum()
     if total <= 0:
-        raise ValueError("noise_share: the total output noise is zero")
+        raise ValueError(f"{owner}: the total output noise is zero")
+    return total
+
+
+def noise_share(contributions, prefixes):
+    """Percentage of total output noise power from devices whose names start with any prefix."""
+    total = _noise_total("noise_share", contributions)
     matched = [name for name in contributions if name.startswith(tuple(prefixes))]
     if not matched:
         raise ValueError("noise_share: no device matches " + ", ".join(prefixes))
     return 100.0 * sum(contributions[name] for name in matched) / total
+
+
+def device_powers(printed):
+    """Output noise power density of each device from ngspice's 'onoise.* = density' lines.
+
+    ngspice prints a device's total and then its parts under the same name with
+    a suffix, so a name counts only when no shorter printed name prefixes it.
+    """
+    densities = {}
+    for name, value in re.findall(r"(?m)^onoise[._](\S+)\s*=\s*(\S+)\s*$", printed):
+        if name != "spectrum":
+            densities[name] = float(value)
+    if not densities:
+        raise ValueError("no device noise was printed")
+    powers = {}
+    for name, density in densities.items():
+        stem = re.split(r"[._](?=[^._]*$)", name)[0]
+        if stem != name and stem in densities:
+            continue
+        device = re.sub(r"^[a-z]+\.", "", name)
+        powers[device] = powers.get(device, 0.0) + density ** 2
+    return powers
+
+
+def block_shares(powers, blocks):
+    """Percentage of output noise power of each named block, by device name prefixes.
+
+    blocks maps a name to its prefixes. Devices that no block claims are counted
+    as "other", and a device claimed by two blocks is an error.
+    """
+    total = _noise_total("block_shares", powers)
+    shares = {name: 0.0 for name in blocks}
+    shares["other"] = 0.0
+    for device, power in powers.items():
+        owners = [name for name, prefixes in blocks.items() if device.startswith(tuple(prefixes))]
+        if len(owners) > 1:
+            raise ValueError(f"block_shares: {device} belongs to {' and '.join(owners)}")
+        shares[owners[0] if owners else "other"] += 100.0 * power / total
+    return shares
+
+
+def level_crossing(x, y, level):
+    """x at which y first reaches level, by linear interpolation between points."""
+    x, y = _checked("level_crossing", x, y)
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("level_crossing: x must rise")
+    found = _crossing(x, y, level, 0, 1)
+    if found is None:
+        raise ValueError(f"level_crossing: {level:g} lies outside {y.min():g} to {y.max():g}")
+    return float(found)
+
+
+def code_window(codes, q, low, high):
+    """First and last code whose Q lies within low to high, and the codes that oscillate.
+
+    A negative Q is a core with net negative damping, which oscillates. Codes
+    must rise, and Q must rise with the code over the codes that do not oscillate.
+    """
+    codes, q = _checked("code_window", codes, q)
+    if np.any(np.diff(codes) <= 0):
+        raise ValueError("code_window: codes must rise")
+    if np.any(q == 0):
+        raise ValueError("code_window: a Q of zero")
+    stable = q > 0
+    if np.any(np.diff(q[stable]) <= 0):
+        raise ValueError("code_window: Q does not rise with the code")
+    inside = stable & (q >= low) & (q <= high)
+    if not np.any(inside):
+        raise ValueError(f"code_window: no code gives Q within {low:g} to {high:g}")
+    chosen = codes[inside]
+    return int(chosen[0]), int(chosen[-1]), [int(code) for code in codes[~stable]]
+
+
+def log_slope(x, y_db):
+    """Least-squares slope of y_db against 20 log10 x, in dB per dB."""
+    x, y_db = _checked("log_slope", x, y_db)
+    if np.any(x <= 0):
+        raise ValueError("log_slope: x must be positive")
+    x_db = 20 * np.log10(x)
+    if np.ptp(x_db) == 0:
+        raise ValueError("log_slope: every x is the same")
+    return float(np.polyfit(x_db, y_db, 1)[0])
+
+
+# point tables
+
+def write_points(path, columns, rows):
+    """Write rows of numbers under a '# name name ...' header line."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != len(columns) or rows.shape[0] == 0:
+        raise ValueError(f"{path}: rows do not match the columns {' '.join(columns)}")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path}: a point is not finite")
+    lines = ["# " + " ".join(columns)]
+    lines += [" ".join(f"{value:.8g}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_points(path, columns):
+    """Columns of a point table by name, checked against its header line."""
+    text = Path(path).read_text()
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines or not lines[0].startswith("#"):
+        raise ValueError(f"{path}: no header line")
+    header = lines[0].lstrip("#").split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise ValueError(f"{path}: no column " + ", ".join(missing))
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if data.size == 0 or data.ndim != 2 or data.shape[1] != len(header):
+        raise ValueError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a point is not finite")
+    return {name: data[:, header.index(name)] for name in columns}
+def admittance_fit(freq, admittance):
+    """G and C of G + j w C fitted to a measured admittance, and the worst misfit against its largest value."""
+    freq, admittance = _checked("admittance_fit", freq, admittance)
+    if np.any(freq <= 0):
+        raise ValueError("admittance_fit: frequencies must be positive")
+    if not np.any(admittance):
+        raise ValueError("admittance_fit: the admittance is zero at every frequency")
+    omega = 2 * np.pi * freq
+    conductance = float(np.mean(admittance.real))
+    capacitance = float(np.dot(admittance.imag, omega) / np.dot(omega, omega))
+    misfit = np.max(np.abs(admittance - conductance - 1j * omega * capacitance)) / np.max(np.abs(admittance))
+    return conductance, capacitance, float(misfit)
+
+
+def power_fit(x, y, powers):
+    """Least-squares coefficients of y = sum of c_p x^p over the given powers, as a dict by power."""
+    x, y = _checked("power_fit", x, y)
+    powers = sorted(set(powers))
+    if len(x) < len(powers) + 1:
+        raise ValueError("power_fit: needs more points than terms")
+    if np.ptp(x) == 0:
+        raise ValueError("power_fit: x does not vary")
+    scale = np.max(np.abs(x))
+    basis = np.column_stack([(x / scale) ** power for power in powers])
+    coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    return {power: float(value / scale ** power) for power, value in zip(powers, coefficients)}
+
+
+def cubic_fit(v1, v2, slopes, terms):
+    """Coefficients of the terms v1^a v2^b of two node quantities, fitted to their slope matrices.
+
+    slopes[k] is the 2 x 2 matrix dq_i / dv_j (a capacitance or a conductance matrix) measured
+    at (v1[k], v2[k]); each slope also gets its own constant. Returns a 2 x len(terms) array.
+    """
+    v1, v2 = _checked("cubic_fit", v1, v2)
+    slopes = np.asarray(slopes, dtype=float)
+    if slopes.shape != (len(v1), 2, 2) or not np.all(np.isfinite(slopes)):
+        raise ValueError("cubic_fit: needs one finite 2 x 2 slope matrix for each point")
+    if len(v1) < len(terms) + 2:
+        raise ValueError("cubic_fit: needs more points than terms")
+
+    # d/dv1 and d/dv2 of each term, then two constants
+    rows = []
+    for x, y in zip(v1, v2):
+        rows.append([a * x ** (a - 1) * y ** b if a else 0.0 for a, b in terms] + [1.0, 0.0])
+        rows.append([b * x ** a * y ** (b - 1) if b else 0.0 for a, b in terms] + [0.0, 1.0])
+    basis = np.array(rows)
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise ValueError("cubic_fit: the points do not span the terms")
+    out = np.empty((2, len(terms)))
+    for node in range(2):
+        target = slopes[:, node, :].reshape(-1)
+        coefficients, *_ = np.linalg.lstsq(basis, target, rcond=None)
+        out[node] = coefficients[:len(terms)]
+    return out
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("worst: needs one or more finite values")
+    return float(values[np.argmax(np.abs(values))])
 
 
 # ngspice sessions
@@ -191,14 +377,14 @@ def environment():
     return [Path(os.environ[name]) for name in names]
 
 
-def write_deck(folder, name, title, body):
+def write_deck(folder, name, title, body, fixture=True):
     """Write a deck that loads the corner, the cells and the SPICE levels, then body."""
     header, netlist, _ = environment()
     text = "\n".join([
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/benches/fixture.spice",
+        f".include {ROOT}/benches/fixture.spice" if fixture else "",
         body.strip(),
         ".end",
         "",
@@ -427,10 +613,14 @@ class Filter:
             commands.append(f"option temp={temp}")
         self.session.run(*commands)
 
-    def response(self, coarse=False):
-        """Resonance from a sweep around the target, or from a wide one while searching."""
+    def response(self, coarse=False, sweep=None):
+        """Resonance from a sweep around the target, or from a wide one while searching.
+
+        A coarse response needs only the peak. sweep replaces the default ac sweep.
+        """
         self.evaluations += 1
-        sweep = "dec 200 20e6 600e6" if coarse else "lin 321 120e6 280e6"
+        if sweep is None:
+            sweep = "dec 200 20e6 600e6" if coarse else "lin 321 120e6 280e6"
         self.session.run(f"ac {sweep}", "let response = (v(outp) - v(outn)) / (v(inp) - v(inn))")
         data = self.session.table("response", "response")
         return resonance(data[:, 0], data[:, 1] + 1j * data[:, 2], need_q=not coarse)

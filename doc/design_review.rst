@@ -7,7 +7,7 @@ in the same way: once for the first cut's findings and the layout, and once for 
 sizing, the tracking offset generator and the trim ladder, by a reviewer who read only the
 requirements and the plan. Nothing was simulated in any review. Each row gives the failing case,
 its severity, the fix or the reason for none, and the bench or run that covers it. The figures
-that close each row are in the README's table of results.
+that close each row are in the gmc_bpf overview's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ that close each row are in the README's table of results.
    * - The benches' CPU time over four corners and ten mismatch samples exceeds the CI budget.
      - medium
      - Trim by a bounded search in AC, tones only after the rails settle, bench times recorded.
-     - CPU times in the README
+     - CPU times in the gmc_bpf overview
    * - One estimate put the top of the tuning range at ss_cold rather than ss_hot.
      - none
      - The survey contradicts it. f0 is simulated at every corner.

@@ -1,10 +1,10 @@
-# gmc_resonator layout figure
+# Layout figure from a GDS
 #
-# Run by klayout -zz with -rd gds=... -rd png=...; the two names arrive as globals.
+# Run by klayout -zz with -rd gds=... -rd png=... and optionally -rd width=...; the names arrive as globals.
 
 import pya
 
-width_px = 1200
+width_px = int(globals().get("width", 1200))
 
 print(f"plot: reading {gds}")
 view = pya.LayoutView()

@@ -383,3 +383,97 @@ added as a row. The drift at ff with high R and C (-0.94) is outside the +/-0.8 
 though Q stays inside 6.5 to 9.5. The trim there keeps a code whose Q is 8.17 and the replica
 share was set at the sign-off corners, where ff pairs with low R and C. It is listed in
 signoff/pending as a budget row.
+
+## Trim logic through the stock flow
+
+At 1.60 V the sky130_fd_sc_hd cells are slower cold than hot. The setup slack of the routed qtrim
+is 10.18 ns with ss_n40C_1v60 against 10.73 ns with ss_100C_1v60 (flow bench), so the flow and
+the bench take the -40 C Liberty as the slow corner. The fast corner is ff_n40C_1v95, whose hold
+slack (0.458 ns) is below that of ff_100C_1v95 (0.474 ns). It is the kit's fastest library, 30 mV
+below the top of vccd.
+
+The flow bench measures the derate that OpenSTA applied by timing each worst path twice, with the
+constraint file's derate and without it. Cell delays gave 5.000 % on every path, but single net
+delays on this block are fractions of a ps and OpenSTA keeps arrivals in single precision, so the
+net derate of one path read from 4.88 to 5.19 % (routed qtrim, fast corner). The bench now sums
+the cell and the net delays over all paths of a kind, which gives 4.9965 to 5.0056 %, and reports
+the least of the path, cell and net derates rounded to 0.1 %, the resolution those sums allow. A
+missing net derate still reads 0 %.
+
+The first run of the flow bench stopped on a UTF-8 error because it read the routed GDS like a
+report. The bench now checks only that the GDS exists and is not empty.
+
+## Curve runs that emptied each other
+
+`signoff sim` empties its output folder before it runs. A tuning run at ff_hot, sent to the
+folder of an earlier run at tt, removed the tt records, and the curve benches would have kept only
+the last bench's records had they shared build/signoff/curves. `make curves` gives each bench its
+own folder under build/signoff/curves, and plot_curves.py names any folder that is missing.
+
+## Planted circuit faults
+
+The Miller fault puts the top plate of CC on x, the first stage's output, instead of out. CC and
+RZ then form a loop from x back to x and neither regulator is compensated: the stability bench
+gives pm_tune -58.3 and pm_aux -69.0 degrees at tt, -67.4 and -76.4 at ss_cold, -52.8 and -61.3
+at ff_hot (ss_hot not run by hand). A second slip, CC's bottom plate on x with RZ left hanging,
+gave 17.6 and 29.3 degrees at tt and was not kept.
+
+The INV1 fault puts MP1 of nauta_ota at L = 0.35 um. At tt with rail_tune 1.5 V and rail_aux
+1.474 V, INV1's gm rises from 0.201 to 0.452 mS and the unit's differential gm by 63 % (scratch
+block deck). The drawn core keeps its own sizes, so the transistor benches see the slip only in
+the next section's gm1: f0 at tt moves from 88.47 to 89.16 MHz at vtune 1.2 V and from 288.21 to
+291.55 MHz at 1.8 V (tuning bench, extracted core). The tuning rows cannot catch it, which is why
+the fault is aimed at the model's agreement with the extracted core.
+
+## Model that handed back the core's own admittance
+
+The first model bench measured the admittance matrix of the loaded extracted core (gate, node 1
+and node 2) and stored the core less the units as the passive part. Units plus passive part then
+gave the core's own matrix, so f0 agreed within 0.05 % at every corner whatever the units did: with
+MP1 of the unit at L = 0.35 um the model still met the extracted core within 0.04 % at tt. The
+model now takes only capacitance from the loaded core (wiring, MIM and the units' own capacitance,
+less the units' capacitance from the unit runs) and the coupler's bias conductance at the gate. The
+node conductances and both transconductances of the gyrator come from the unit and the scaled
+element alone. With that change the same fault gives an f0 error of 88 % at tt (model bench).
+
+## Model f0 low by 1.4 to 1.8 %
+
+The model's f0 lies 1.67 % (tt), 1.46 % (ss_cold), 1.35 % (ss_hot) and 1.78 % (ff_hot) below the
+extracted core at the trimmed point (model bench), and its Q 1.7 to 3.2 % low. The kit's xschem
+symbols give each device nrd and nrs of 0.29 / W squares of diffusion, and Magic's extraction
+gives none, so each unit in the extracted core has more gm than the schematic unit. At ff_hot with
+the rails at 1.5 and 1.47 V the unit's differential gm is 0.2478 mS as drawn in the schematic and
+0.2541 mS with nrd and nrs at zero, 2.5 % more (block run by hand). The model keeps the schematic
+unit, which is the block whose faults it must show, and the row is met with 0.2 % to spare at
+ff_hot. The difference also says that the extracted core leaves out about 1 % of f0 of diffusion
+resistance.
+
+## Model IM3 far below the im3 bench
+
+The first model took each unit's alpha3 with both ports held, and the voltage dependence of each
+node capacitance alone. It gave -48.3 dBc at tt against -41.1 dBc from the im3 bench (-48.4
+against -37.1 at ss_cold). At tt the static part (gm compression, which lowers f0 with the swing)
+and the capacitance part (falling gate and junction capacitance, which raises it) are of similar
+size and cancel, so small errors in either move the sum by several dB. Adding the transfer
+capacitance and the cross terms of both node voltages to the charge gave -45.7 dBc. The rest came
+from the units' static cubic, which with the output held misses the dependence of each unit's
+current on its output voltage. The model now takes both cubics from the loaded extracted core, as
+conductance and capacitance matrices at differential offsets of node 1 and node 2, fitted
+together. The fit range was chosen against the im3 bench: offsets of +/-0.3 V gave -40.8 dBc at tt
+but -37.0 at ff_hot (bench -40.3), +/-0.1 and +/-0.15 V gave -43.0 and -42.7 at tt, and +/-0.2 V,
+the peak swing of the two tones at the nodes, put tt, ss_cold and ff_hot within 2 dB. The model's
+IM3 is therefore fitted, not predicted, in its choice of range. Once the node conductances came
+from the unit runs (above), the model gave -42.9, -39.4, -45.0 and -39.5 dBc at tt, ss_cold,
+ss_hot and ff_hot against -41.1, -37.1, -43.7 and -40.3 from the im3 bench (sign-off run), so
+ss_cold is now 2.3 dB off, and only tt is compared against its 2 dB target. Rail ripple at the 2 MHz tone
+spacing is not modelled, because the model's rails are ideal.
+
+## Model bench artefacts
+
+The first unit fit gave a negative gm, because wrdata writes a scale column before every vector.
+The bench reads three columns for each complex vector. Each later measurement point took longer
+(1.6 s at the first, 10 s at the twelfth) because ngspice kept every plot, so the bench runs
+`destroy all` at each point. Setting each trim code of the rail law with alterparam and reset
+reparsed the deck 16 times (31 s), so the select sources are altered and rail_tune is swept in DC
+(1.3 s). A noise run failed when its input source had no AC value, so the block's input source gets
+one, and the hold resistors are noiseless.
