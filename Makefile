@@ -28,14 +28,20 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 logic: build/qtrim.vvp
 
-# the drawn core, rebuilt from scratch on every run, with Magic's output in build/layout.log
+# drawn blocks, each rebuilt from scratch on every run from layout/NAME.tcl, with Magic's
+# output in build/layout/NAME.log
+LAYOUTS := gmc_resonator
+
 layout:
 	rm -rf build/layout
-	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gmc_resonator.tcl \
-		> build/layout.log 2>&1 || { tail -n 30 build/layout.log; exit 1; }
-	@test -s build/layout/gmc_resonator.gds || { tail -n 30 build/layout.log; echo "no GDS written"; exit 1; }
-	@grep '^layout:' build/layout.log
+	@mkdir -p build/layout
+	@for block in $(LAYOUTS); do \
+		log=build/layout/$$block.log; \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$block.tcl \
+			> $$log 2>&1 || { tail -n 30 $$log; echo "magic failed on layout/$$block.tcl"; exit 1; }; \
+		test -s build/layout/$$block.gds || { tail -n 30 $$log; echo "no GDS written for $$block"; exit 1; }; \
+		grep '^layout:' $$log; \
+	done
 
 # layout figure for the datasheet
 layout-plot: layout

@@ -35,66 +35,9 @@ set line_width 0.3
 set lane_width 10.0
 set spine_pitch 2.5
 
-# Work in the build folder and start from an empty one, because gencell reuses
-# a device cell of the same name that a stale .mag on disk supplies, even an empty one.
-file mkdir build/layout
-cd build/layout
-foreach stale [glob -nocomplain *.mag] { file delete $stale }
-units internal
-snap internal
-drc off
-
-# grid and painting helpers
-
-proc on_grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc box_um {x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-}
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    box_um $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc paint_square {layer x y side} {
-    set half [expr {$side / 2.0}]
-    paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Vias as Magic contacts with square pads. The metal3 pad of a lone stack is
-# 0.5 um so that it meets the minimum metal3 area.
-proc via1_at {x y} {
-    paint_square m1 $x $y 0.32
-    paint_square m2 $x $y 0.32
-    paint_square via1 $x $y 0.26
-}
-
-proc via2_at {x y} {
-    paint_square m2 $x $y 0.40
-    paint_square m3 $x $y 0.50
-    paint_square via2 $x $y 0.28
-}
-
-proc via3_at {x y} {
-    paint_square m3 $x $y 0.50
-    paint_square m4 $x $y 0.40
-    paint_square via3 $x $y 0.32
-}
-
-proc vertical {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    paint_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc horizontal {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    paint_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
+# painting helpers, then a build folder of its own
+source [file join [file dirname [info script]] paint.tcl]
+start_block gmc_resonator
 
 # The offsets below are the kit generator's own geometry with gate contacts on
 # one side only (ring centre, diffusion shift, pad place), read from its output
@@ -868,10 +811,6 @@ via3_at [mirror_block n $line(c2)] $bus_y(1,node2_n)
 via3_at $line(c1) $bus_y(0,out_p)
 
 # label the ports and the inner nodes
-proc label_at {text x y layer} {
-    box_um $x $y $x $y
-    label $text c $layer
-}
 set port_index 1
 foreach port {in_p in_n out_p out_n rail_tune rail_aux vss} {
     switch -glob $port {
@@ -886,10 +825,5 @@ label_at node2_p [expr {$live_left + 0.15}] $bus_y(0,node2_p) metal3
 label_at node2_n [expr {$live_left + 0.15}] $bus_y(0,node2_n) metal3
 
 # write the layout
-select top cell
-lassign [box values] left_edge low right_edge high
-puts "layout: core [on_grid [expr {($right_edge - $left_edge) / 200.0}]] x [on_grid [expr {($high - $low) / 200.0}]] um"
-writeall force gmc_resonator
-gds write gmc_resonator.gds
-puts "layout: wrote build/layout/gmc_resonator.gds"
+finish_block gmc_resonator
 quit -noprompt
