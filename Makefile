@@ -6,7 +6,8 @@ PYTHON ?= python3
 CELLS := nauta_ota nauta_ota_scaled input_coupler opamp rail_driver divider soft_start trim_ladder offset_generator bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/gmc_bpf.toml
-CORE_CONFIG := signoff/gmc_resonator.toml
+# every sign-off configuration: the drawn leaves and the core first, the whole filter last
+CONFIGS := gmc_resonator gmc_bpf
 CROSSINGS := benches/crossings.toml
 FLOW_CONFIG := flow/qtrim/config.mk
 FLOW_RESULTS := build/flow/results/sky130hd/qtrim/base
@@ -67,9 +68,9 @@ build/qtrim.vvp: rtl/qtrim.sv
 test:
 	$(PYTHON) -m pytest -q tests
 
+# run every configuration even when one fails, then fail
 signoff: all
-	signoff run $(CORE_CONFIG)
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 check: test signoff
 
