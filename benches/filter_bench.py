@@ -384,6 +384,7 @@ def write_deck(folder, name, title, body, fixture=True):
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
+        f".include {ROOT}/spice/regulator.spice" if fixture else "",
         f".include {ROOT}/benches/fixture.spice" if fixture else "",
         body.strip(),
         ".end",

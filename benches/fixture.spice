@@ -1,10 +1,10 @@
 * gmc_bpf testbench fixture
+* the deck includes the regulator level first: spice/regulator.spice, or the probed copy
 .include ../spice/gmc_bpf.spice
 .include ../spice/section_load.spice
 .include code_select.spice
 
 .param vtune_v=1.5 code=8 in_ac=1
-.param probe_tune_v=0 probe_tune_i=0 probe_aux_v=0 probe_aux_i=0
 .param rail_tune_ac=0 rail_aux_ac=0
 
 * filter and the next section's input
@@ -12,8 +12,6 @@ xdut inp inn outp outn vtune
 + sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
 + sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + rail_tune rail_aux vdd 0 gmc_bpf
-+ probe_tune_v={probe_tune_v} probe_tune_i={probe_tune_i}
-+ probe_aux_v={probe_aux_v} probe_aux_i={probe_aux_i}
 xload outp outn rail_tune rail_aux 0 section_load
 
 * tuning pin behind 100 ohm of source resistance

@@ -9,7 +9,8 @@ from filter_bench import device_powers, environment, Filter, log, report, run_be
 
 BENCH_PARTS = ("rsource", "rtune", "xcode")
 RAIL_PARTS = ("xdut.xbias.", "xdut.xdiv_pin.", "xdut.xsoft.", "xdut.xreg_tune.",
-              "xdut.xdiv_rail.", "xdut.xreg_aux.", "xdut.xladder.")
+              "xdut.xdiv_rail.", "xdut.xreg_aux.", "xdut.xladder.", "xdut.xoffset.")
+SIGNAL_PARTS = ("xdut.xcoupler.", "xdut.xcore.")
 
 
 def noise_at(session, freq):

@@ -1,4 +1,5 @@
 gmc_bpf regulator stability
+.include regulator_probe.spice
 .include fixture.spice
 
 Vsupply vdd 0 {vdd}
@@ -28,7 +29,7 @@ foreach vt 1.17 1.815
     alterparam vtune_v=$vt
 
     * operating point and follower gate
-    alterparam probe_tune_v=0 probe_tune_i=0 probe_aux_v=0 probe_aux_i=0 rail_tune_ac=0 rail_aux_ac=0
+    alterparam rail_tune_ac=0 rail_aux_ac=0
     reset
     op
     echo condition {$vt} {$code}
@@ -37,16 +38,15 @@ foreach vt 1.17 1.815
 
     * voltage and current injection in each loop
     foreach loop tune aux
-      alterparam probe_{$loop}_v=1
       reset
+      alter @v.xdut.xreg_{$loop}.vprobe[acmag] = 1
       ac dec 20 1e3 1e9
       wrdata stability_{$vt}_{$code}_{$loop}_v.txt v(xdut.xreg_{$loop}.amp_out) v(xdut.xreg_{$loop}.drive)
-      alterparam probe_{$loop}_v=0
-      alterparam probe_{$loop}_i=1
-      reset
+      alter @v.xdut.xreg_{$loop}.vprobe[acmag] = 0
+      alter @i.xdut.xreg_{$loop}.iprobe[acmag] = 1
       ac dec 20 1e3 1e9
       wrdata stability_{$vt}_{$code}_{$loop}_i.txt i(v.xdut.xreg_{$loop}.vprobe)
-      alterparam probe_{$loop}_i=0
+      alter @i.xdut.xreg_{$loop}.iprobe[acmag] = 0
       alterparam rail_{$loop}_ac=1
       reset
       ac dec 20 1e3 1e9

@@ -1,4 +1,5 @@
 gmc_bpf start-up from a supply ramp
+.include ../spice/regulator.spice
 .include fixture.spice
 
 .param ramp=10u logic=1

@@ -1,4 +1,5 @@
 gmc_bpf tuning range
+.include ../spice/regulator.spice
 .include fixture.spice
 
 Vsupply vdd 0 {vdd}

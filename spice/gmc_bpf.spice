@@ -1,11 +1,9 @@
 * gmc_bpf analog top
-.include regulator.spice
 
 .subckt gmc_bpf inp inn outp outn vtune
 + sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
 + sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + rail_tune rail_aux vdd vss
-+ probe_tune_v=0 probe_tune_i=0 probe_aux_v=0 probe_aux_i=0
 
 * reference currents
 xbias ib_amp_tune ib_amp_aux ib_bleed_tune ib_bleed_aux vdd vss bias
@@ -14,12 +12,10 @@ xbias ib_amp_tune ib_amp_aux ib_bleed_tune ib_bleed_aux vdd vss bias
 xdiv_pin vtune ref_pin vtune_lo vss divider
 xsoft ref_pin ref_tune vdd vss soft_start
 xreg_tune ref_tune fb_tune rail_tune ib_amp_tune ib_bleed_tune vdd vss regulator
-+ probe_v={probe_tune_v} probe_i={probe_tune_i}
 xdiv_rail rail_tune fb_tune ref_aux vss divider
 
 * auxiliary regulator, 1/3 of rail_tune against the selected ladder tap
 xreg_aux ref_aux fb_aux rail_aux ib_amp_aux ib_bleed_aux vdd vss regulator
-+ probe_v={probe_aux_v} probe_i={probe_aux_i}
 xladder rail_aux fb_aux
 + sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
 + sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0

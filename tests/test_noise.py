@@ -1,8 +1,13 @@
 """Noise contributions read from ngspice's printout."""
 
+import re
+from pathlib import Path
+
 import pytest
 
 import noise
+
+TOP = Path(__file__).resolve().parent.parent / "spice" / "gmc_bpf.spice"
 
 PRINTED = """ngspice 12 -> print all
 onoise.m.xdut.xcore.xota_a1.xmn1.msky130_fd_pr__nfet_01v8_lvt = 3.0000000000e-09
@@ -47,3 +52,33 @@ def test_device_powers_refuses_a_printout_without_devices(printed):
 def test_device_powers_refuses_a_garbled_value():
     with pytest.raises(ValueError):
         noise.device_powers("onoise_r.xdut.xr1.rbody = 1.0e-9x\n")
+
+
+def top_instances():
+    text = TOP.read_text()
+    body = text[text.index(".subckt gmc_bpf"):text.index(".ends gmc_bpf")]
+    names = re.findall(r"(?mi)^(x\w+)\s", body)
+    assert len(names) >= 10, f"read only {names} from {TOP}"
+    return [name.lower() for name in names]
+
+
+def test_every_block_but_the_signal_path_is_a_rail_part():
+    for name in top_instances():
+        owners = [part for part in noise.RAIL_PARTS + noise.SIGNAL_PARTS if part == f"xdut.{name}."]
+        assert len(owners) == 1, f"{name} is claimed by {owners}"
+
+
+def test_regulator_share_over_every_block_of_the_top():
+    names = top_instances()
+    lines = ["ngspice 12 -> print all"]
+    for index, name in enumerate(names, start=1):
+        lines.append(f"onoise_r.xdut.{name}.xr1.rbody = {index * 1e-9:.10e}")
+    lines.append("onoise_rsource_p = 5.0000000000e-09")
+    powers = noise.device_powers("\n".join(lines) + "\n")
+    own = {name: power for name, power in powers.items() if not name.startswith(noise.BENCH_PARTS)}
+
+    signal = sum((index * 1e-9) ** 2 for index, name in enumerate(names, start=1)
+                 if f"xdut.{name}." in noise.SIGNAL_PARTS)
+    total = sum((index * 1e-9) ** 2 for index in range(1, len(names) + 1))
+    share = noise.filter_bench.noise_share(own, noise.RAIL_PARTS)
+    assert share == pytest.approx(100 * (total - signal) / total)
