@@ -88,15 +88,18 @@ crossings: all
 mismatch: all
 	signoff sim $(CONFIG) trim --corner tt --samples 100 --out build/signoff/mismatch
 
-# model bench at three temperatures of each process and 10 mismatch samples at tt, then the
-# model's long records; a failed run is listed in the records, so make goes on past it
+# model bench at three temperatures of each process and 10 mismatch samples at tt, the im3 and
+# noise benches that the records compare with, then the model's long records; a failed model run
+# is listed in the records, so make goes on past it
 MODEL_RUNS := build/signoff/model_records
+RECORDS := benches/records.toml
 
 model-records: all
-	-signoff sim $(CONFIG) model -j 4 --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0 \
+	-signoff sim $(RECORDS) model_grid -j 4 --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0 \
 		--out $(MODEL_RUNS)/temperature
-	-signoff sim $(CONFIG) model -j 4 --corner tt --samples 10 --out $(MODEL_RUNS)/mismatch
-	$(PYTHON) model/records.py $(MODEL_RUNS) doc/model_records.md
+	-signoff sim $(RECORDS) model_grid -j 4 --corner tt --samples 10 --out $(MODEL_RUNS)/mismatch
+	signoff sim $(CONFIG) im3 noise -j 4 --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out $(MODEL_RUNS)/benches
+	$(PYTHON) model/records.py $(MODEL_RUNS) $(MODEL_RUNS)/benches/spec/values.csv doc/model_records.md
 
 
 # datasheet curves, outside CI, each bench in its own folder because signoff sim empties its --out

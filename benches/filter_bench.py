@@ -1,5 +1,6 @@
 """Shared bench code: ngspice sessions, searches, measurements and the trim procedure."""
 
+import math
 import os
 import re
 import subprocess
@@ -577,6 +578,8 @@ F0_TOLERANCE = 0.1e6
 VTUNE_RANGE = (1.2, 1.8)
 CODES = range(16)
 SEARCH_COUNT = 24
+REPEAT_Q_TOLERANCE = 0.01
+REPEAT_OFFSET_TOLERANCE = 1e-6
 
 DECK_BODY = """
 .param tone1=0 tone2=0
@@ -677,6 +680,8 @@ def trim(filter_, corner_vdd):
         filter_.set(temp=TRIM_TEMP, code=code)
         tuned[code] = filter_.tune(near=vtune)
         q = tuned[code][1]["q"]
+        if not math.isfinite(q) or q == 0:
+            raise SearchError(f"code {code} gives no finite Q ({q})")
         deltas[code] = 100 * filter_.delta()
         log(f"  code {code:2d}: vtune {tuned[code][0]:.4f} V, Q {q:.3f}, delta {deltas[code]:.3f} %")
         return 1.0 / q
@@ -699,6 +704,12 @@ def trim(filter_, corner_vdd):
     repeat_q = filter_.response()["q"]
     repeat_offset = filter_.offset()
     filter_.set(temp=None, vdd=corner_vdd, vtune_v=vtune)
+    if not abs(repeat_q - trim_q) <= REPEAT_Q_TOLERANCE:
+        raise SimulationError(f"the trim point repeated gives Q {repeat_q:.4f} against {trim_q:.4f}, "
+                              "so the mismatch draw changed during the trim")
+    if not abs(repeat_offset - trim_offset) <= REPEAT_OFFSET_TOLERANCE:
+        raise SimulationError(f"the trim point repeated gives an offset of {repeat_offset * 1e6:.3f} uV "
+                              f"against {trim_offset * 1e6:.3f} uV, so the mismatch draw changed during the trim")
     figures = {
         "q": found["q"],
         "gain_db": found["gain_db"],

@@ -17,11 +17,6 @@ REPORTS = WORK / "reports" / "sky130hd" / "qtrim" / "base"
 CORNERS = ("slow", "fast")
 TOOLS = ("make", "yosys", "openroad", "sta", "klayout")
 
-# OpenSTA keeps delays in single precision, which resolves the derate on sub-ps net delays
-# only to a few hundredths of a percent
-DERATE_RESOLUTION = 0.1
-
-
 # reports
 
 DRC_LINE = re.compile(r"^\s*(?:srcs:|comment:|congestion information:|bbox = .* on Layer \S+)")
@@ -63,8 +58,7 @@ def timing_figures(text):
     The derate of a path is its delay with the SDC's derate over the same path without it,
     taken from the launch clock edge for register paths and from the port for input paths.
     Cell and net delays are also summed over all paths of a kind, since single net delays
-    are too small to resolve one by one. derate_pct is the least of all three, rounded to
-    the resolution that single-precision delays allow.
+    are too small to resolve one by one. derate_pct is the least of all three, unrounded.
     """
     endpoints, paths, done = {}, {"max": [], "min": []}, False
     for number, line in enumerate(text.splitlines(), 1):
@@ -107,8 +101,7 @@ def timing_figures(text):
             derates[part].append(sign * 100 * (_ratio(derated, plain, f"{part} delay of {kind} paths") - 1))
     for part, values in derates.items():
         figures[f"derate_{part}_pct"] = min(values)
-    least = min(min(values) for values in derates.values())
-    figures["derate_pct"] = round(least / DERATE_RESOLUTION) * DERATE_RESOLUTION
+    figures["derate_pct"] = min(min(values) for values in derates.values())
     figures["paths"] = len(paths["max"]) + len(paths["min"])
     return figures
 
@@ -189,7 +182,7 @@ def main():
             raise SimulationError(f"{corner}: expected one Liberty file, found {len(libraries)}")
         timing = run_timing(folder, corner, libraries[0], environment)
         log(f"flow: {corner}: setup {timing['setup_slack_ns']:.3f} ns, hold {timing['hold_slack_ns']:.3f} ns, "
-            f"derate {timing['derate_pct']:.1f} % over {timing['paths']} paths (least on a path "
+            f"derate {timing['derate_pct']:.4f} % over {timing['paths']} paths (least on a path "
             f"{timing['derate_path_pct']:.4f} %, on cells {timing['derate_cell_pct']:.4f} %, "
             f"on nets {timing['derate_net_pct']:.4f} %)")
         figures[f"setup_slack_{corner}_ns"] = timing["setup_slack_ns"]

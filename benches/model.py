@@ -1,5 +1,6 @@
 """Model bench: block runs, the Python model and the extracted core side by side."""
 
+import argparse
 import json
 import math
 import os
@@ -337,6 +338,9 @@ def _parts(filter_, parts):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="model against the transistors")
+    parser.add_argument("--grid", action="store_true", help="also write the rail grid of the long records")
+    with_grid = parser.parse_args().grid
     _, _, folder = environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
@@ -405,9 +409,10 @@ def main():
             100 * (law(code, rail_tune) - (rail_aux / rail_tune - 1)) for _, _, code, _, (rail_tune, rail_aux) in points)
 
         # grid over the rails for the long records
-        log(f"grid of {len(GRID_RAILS)} rails by {len(GRID_DELTAS)} deltas")
-        records["grid"] = {"rail_tune": list(GRID_RAILS), "delta": list(GRID_DELTAS),
-                           "filters": [grid_row(blocks, rail) for rail in GRID_RAILS]}
+        if with_grid:
+            log(f"grid of {len(GRID_RAILS)} rails by {len(GRID_DELTAS)} deltas")
+            records["grid"] = {"rail_tune": list(GRID_RAILS), "delta": list(GRID_DELTAS),
+                               "filters": [grid_row(blocks, rail) for rail in GRID_RAILS]}
     finally:
         blocks.close()
 

@@ -473,7 +473,10 @@ def trim(family, law, target_q=8.0, target_f0=200e6):
     def q_of(code):
         if code not in seen:
             rail, filter_ = tune(family, law, code, target_f0)
-            seen[code] = (rail, natural(filter_)["q"])
+            q = natural(filter_)["q"]
+            if math.isnan(q):
+                raise ModelError(f"trim: code {code} gives no Q")
+            seen[code] = (rail, q)
         return seen[code]
 
     # first code whose Q reaches the target

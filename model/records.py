@@ -1,5 +1,6 @@
 """Long records of the gmc_bpf model"""
 
+import csv
 import json
 import math
 import sys
@@ -23,9 +24,8 @@ Q_LIMITS = (6.5, 9.5)
 MONTE_CARLO_SAMPLES = 250
 SEED = 20261223
 
-# transistor figures of the last sign-off run (extracted core)
-IM3_BENCH_DBC = {"tt": -41.1, "ss_cold": -37.1, "ss_hot": -43.7, "ff_hot": -40.3}
-NOISE_BENCH_NV = {"tt": 24.0, "ss_cold": 21.9, "ss_hot": 26.0, "ff_hot": 26.7}
+# rows of the sign-off benches that the records compare with, by the row names of values.csv
+BENCH_ROWS = {"im3": "im3_corners", "noise": "noise_input"}
 
 # sign-off corners as a process run at its own temperature
 CORNERS = {"tt": ("tt", 27.0), "ss_cold": ("ss_cold", -20.0), "ss_hot": ("ss_cold", 85.0), "ff_hot": ("ff_hot", 85.0)}
@@ -53,6 +53,36 @@ class Run:
                                    [[model.from_dict(item) for item in row] for row in grid["filters"]])
 
 
+class RecordsError(RuntimeError):
+    pass
+
+
+def bench_figures(values_path, runs):
+    """IM3 and noise of the sign-off benches at each corner, from a run made after the model runs."""
+    values_path = Path(values_path)
+    if not values_path.is_file():
+        raise RecordsError(f"{values_path}: no sign-off bench figures")
+    newest_model = max((run.path.stat().st_mtime for run in runs), default=None)
+    if newest_model is None:
+        raise RecordsError("no model runs to compare with the sign-off benches")
+    if values_path.stat().st_mtime < newest_model:
+        raise RecordsError(f"{values_path} is older than the model runs")
+    figures = {name: {} for name in BENCH_ROWS}
+    with values_path.open(newline="") as handle:
+        for line in csv.DictReader(handle):
+            for name, row in BENCH_ROWS.items():
+                if line.get("row") == row:
+                    try:
+                        figures[name][line["where"]] = float(line["value"])
+                    except (KeyError, TypeError, ValueError):
+                        raise RecordsError(f"{values_path}: unreadable {row} line {line}") from None
+    for name, row in BENCH_ROWS.items():
+        missing = [corner for corner in CORNERS if not math.isfinite(figures[name].get(corner, math.nan))]
+        if missing:
+            raise RecordsError(f"{values_path}: no {row} figure at {', '.join(missing)}")
+    return figures
+
+
 def find_runs(folder):
     runs, failures = [], []
     for path in sorted(Path(folder).glob("**/model_records.json")):
@@ -60,7 +90,7 @@ def find_runs(folder):
             runs.append(Run(path))
         except (KeyError, ValueError, model.ModelError) as error:
             failures.append(f"{path.relative_to(ROOT)}: {error}")
-    for log_path in sorted(Path(folder).glob("**/spec/model/*/command.log")):
+    for log_path in sorted(Path(folder).glob("**/spec/model_grid/*/command.log")):
         if not (log_path.parent / "model_records.json").exists():
             lines = [line for line in log_path.read_text().splitlines() if line.strip()]
             failures.append(f"{log_path.parent.relative_to(ROOT)}: no records, last line: "
@@ -106,7 +136,7 @@ def agreement(runs):
                   "gain model / transistors (dB)", "input noise, model (nV/rtHz)"], rows)
 
 
-def corner_figures(runs, failures):
+def corner_figures(runs, bench, failures):
     rows = []
     for corner, (process, temp) in CORNERS.items():
         run = pick(runs, process, temp)
@@ -123,14 +153,14 @@ def corner_figures(runs, failures):
             except model.ModelError as error:
                 failures.append(f"IM3 by part at {corner}: {error}")
                 values.append("failed")
-        rows.append([corner] + values + [number(IM3_BENCH_DBC[corner], 1), number(trim.get("noise_nv"), 2),
-                                         number(NOISE_BENCH_NV[corner], 1)])
+        rows.append([corner] + values + [number(bench["im3"][corner], 1), number(trim.get("noise_nv"), 2),
+                                         number(bench["noise"][corner], 1)])
     return table(["Corner", "IM3, model (dBc)", "static part alone", "capacitance part alone",
                   "units' alpha3 with the core charge", "im3 bench", "input noise, model (nV/rtHz)",
                   "noise bench"], rows)
 
 
-def im3_levels(runs, failures):
+def im3_levels(runs, bench, failures):
     rows = []
     for corner, (process, temp) in CORNERS.items():
         run = pick(runs, process, temp)
@@ -144,7 +174,7 @@ def im3_levels(runs, failures):
         except model.ModelError as error:
             failures.append(f"IM3 against tone level at {corner}: {error}")
             continue
-        rows.append([corner] + [number(value, 1) for value in values] + [number(IM3_BENCH_DBC[corner], 1)])
+        rows.append([corner] + [number(value, 1) for value in values] + [number(bench["im3"][corner], 1)])
     return table(["Corner"] + [f"{level} mV" for level in TONE_LEVELS_MV] + ["im3 bench at 20 mV"], rows)
 
 
@@ -214,6 +244,12 @@ def q_over_temperature(runs, failures):
     return table(header, rows)
 
 
+def sample_weights(rng, count):
+    """Weights whose sums over measured samples reproduce the samples' mean and covariance."""
+    z = rng.standard_normal(count)
+    return 1 / count + (z - z.mean()) / math.sqrt(count - 1)
+
+
 def monte_carlo(runs, failures):
     samples = [run for run in runs if run.sample and run.corner == "tt"]
     if len(samples) < 2:
@@ -223,9 +259,7 @@ def monte_carlo(runs, failures):
     count = len(samples)
     results, codes = [], []
     for _ in range(MONTE_CARLO_SAMPLES):
-        # weights that reproduce the mean and covariance of the measured samples
-        z = rng.standard_normal(count)
-        weights = 1 / count + (z - z.mean()) / math.sqrt(count - 1)
+        weights = sample_weights(rng, count)
         family = model.Family(samples[0].family.rail_tune, samples[0].family.delta, [
             [model.blend([(run.family.filters[i][j], weight) for run, weight in zip(samples, weights)])
              for j in range(samples[0].family.delta.size)]
@@ -287,12 +321,14 @@ def write_curves(runs, folder, failures):
     (folder / "im3_tone_level_tt.txt").write_text("\n".join(lines) + "\n")
 
 
-def write(folder, output):
+def write(folder, bench_values, output):
     runs, failures = find_runs(folder)
     log(f"{len(runs)} model runs found under {folder}")
+    bench = bench_figures(bench_values, runs)
+    log(f"sign-off bench figures from {bench_values}")
     sections = {}
-    for name, make in (("agreement", lambda: agreement(runs)), ("corners", lambda: corner_figures(runs, failures)),
-                       ("levels", lambda: im3_levels(runs, failures)),
+    for name, make in (("agreement", lambda: agreement(runs)), ("corners", lambda: corner_figures(runs, bench, failures)),
+                       ("levels", lambda: im3_levels(runs, bench, failures)),
                        ("tuning", lambda: im3_tuning(runs, failures)), ("noise", lambda: noise_spectrum(runs)),
                        ("temperature", lambda: q_over_temperature(runs, failures)),
                        ("monte_carlo", lambda: monte_carlo(runs, failures))):
@@ -324,8 +360,9 @@ def write(folder, output):
         "element alone, and the loaded core gives only capacitance and the cubic terms.",
         f"They were made from {len(runs)} runs under {Path(folder).relative_to(ROOT)}. Transistor figures come",
         "from the same runs (whole analog top with the extracted core) or, where a table says so, from",
-        "the last sign-off run (gmc_bpf overview, Results). You regenerate them with `make model-records`,",
-        "which runs the model bench 19 times on four cores.",
+        f"the im3 and noise benches run after them ({Path(bench_values).relative_to(ROOT)}). You regenerate",
+        "them with `make model-records`, which runs the model bench 19 times and then those two benches",
+        "at the four sign-off corners.",
         "",
         "## Model against transistors",
         "",
@@ -337,11 +374,11 @@ def write(folder, output):
         "## IM3 at tt beside the im3 bench",
         "",
         f"For two tones of 20 mV differential peak at the pads, 2 MHz apart at f0, the model gives "
-        f"{number(im3_tt, 1)} dBc at tt against {IM3_BENCH_DBC['tt']} dBc from the im3 bench on the extracted "
-        f"core, a difference of {number(im3_tt - IM3_BENCH_DBC['tt'] if im3_tt is not None else None, 1)} dB "
+        f"{number(im3_tt, 1)} dBc at tt against {number(bench['im3']['tt'], 2)} dBc from the im3 bench on the extracted "
+        f"core, a difference of {number(im3_tt - bench['im3']['tt'] if im3_tt is not None else None, 1)} dB "
         "(target within 2 dB). The input noise at f0 is "
-        f"{number(noise_tt, 2)} nV/rtHz against {NOISE_BENCH_NV['tt']} nV/rtHz from the noise bench, "
-        f"{number(100 * (noise_tt / NOISE_BENCH_NV['tt'] - 1) if noise_tt is not None else None, 1)} % "
+        f"{number(noise_tt, 2)} nV/rtHz against {number(bench['noise']['tt'], 2)} nV/rtHz from the noise bench, "
+        f"{number(100 * (noise_tt / bench['noise']['tt'] - 1) if noise_tt is not None else None, 1)} % "
         "(target within 10 %).",
         "",
         "The table splits the model's product into its static part (the cubic of the node currents of the",
@@ -352,7 +389,7 @@ def write(folder, output):
         "damping that rises with the swing. The units' own alpha3, taken with both ports held, leaves out",
         "the dependence of each unit's current on its output voltage and gives a lower product at every",
         "corner. The model has ideal rails, so the rail ripple at the 2 MHz tone spacing, which the im3",
-        "bench includes, is not in it. The transistor figures are those of the last sign-off run. The",
+        "bench includes, is not in it. The transistor figures come from the im3 bench run after the model. The",
         "range of offsets over which the cubic terms are fitted (+/-0.2 V) was chosen against the im3",
         "bench (design notes, Model IM3 far below the im3 bench), so the model's IM3 at 20 mV is a fit",
         "rather than a prediction.",
@@ -424,7 +461,11 @@ def write(folder, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: records.py RUN_FOLDER OUTPUT", file=sys.stderr)
+    if len(sys.argv) != 4:
+        print("usage: records.py MODEL_RUN_FOLDER BENCH_VALUES_CSV OUTPUT", file=sys.stderr)
         sys.exit(2)
-    write(Path(sys.argv[1]).resolve(), Path(sys.argv[2]).resolve())
+    try:
+        write(Path(sys.argv[1]).resolve(), Path(sys.argv[2]).resolve(), Path(sys.argv[3]).resolve())
+    except RecordsError as error:
+        print(f"records: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -17,8 +17,10 @@ set_output_delay -max 6.0 -clock clk [all_outputs]
 set_output_delay -min -0.1 -clock clk [all_outputs]
 set_load 0.01 [all_outputs]
 
-# on-chip variation on cells and nets, clock and data
-set_timing_derate -early -cell_delay 0.95
-set_timing_derate -late -cell_delay 1.05
-set_timing_derate -early -net_delay 0.95
-set_timing_derate -late -net_delay 1.05
+# On-chip variation on cells and nets, clock and data. The derate is set 0.2 points above 5 %
+# because OpenSTA keeps sub-ps net delays in single precision, so a 5 % setting reads back a few
+# thousandths of a percent short.
+set_timing_derate -early -cell_delay 0.948
+set_timing_derate -late -cell_delay 1.052
+set_timing_derate -early -net_delay 0.948
+set_timing_derate -late -net_delay 1.052
