@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+import core
 import filter_bench
 import stability
 import startup
@@ -17,6 +18,36 @@ def figures(capsys):
 
 def write_complex(path, freq, vector):
     np.savetxt(path, np.column_stack([freq, vector.real, vector.imag]))
+
+
+# core bench rails
+def write_rails(folder, errors):
+    for point, (tune_error, aux_error) in errors.items():
+        (folder / f"core_rails_{point}.txt").write_text(
+            f" 3.3e+00  {tune_error:.10e}  3.3e+00 {aux_error:.10e} \n")
+
+
+def test_core_rails_within_a_millivolt_pass(tmp_path, capsys):
+    write_rails(tmp_path, {"1.2": (0.002, -0.6), "1.8": (-0.9, 0.004)})
+    core.check_rails(tmp_path)
+    found = figures(capsys)
+    assert found["rail_aux_error_1v2_mv"] == pytest.approx(-0.6)
+    assert found["rail_tune_error_1v8_mv"] == pytest.approx(-0.9)
+
+
+@pytest.mark.parametrize("errors", [{"1.2": (1.5, 0.0), "1.8": (0.0, 0.0)},
+                                    {"1.2": (0.0, 0.0), "1.8": (0.0, -1.2)}])
+def test_core_rail_off_by_more_than_a_millivolt_fails(tmp_path, errors):
+    write_rails(tmp_path, errors)
+    with pytest.raises(ValueError, match="mV from its target"):
+        core.check_rails(tmp_path)
+
+
+def test_core_rails_refuse_a_garbled_record(tmp_path):
+    write_rails(tmp_path, {"1.2": (0.0, 0.0)})
+    (tmp_path / "core_rails_1.8.txt").write_text("3.3 0.1\n")
+    with pytest.raises(ValueError):
+        core.check_rails(tmp_path)
 
 
 # tuning
