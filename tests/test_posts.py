@@ -115,7 +115,20 @@ def test_stability_fails_on_a_missing_run(tmp_path, monkeypatch):
 
 
 # start-up
-def startup_records(folder, taus):
+DROOP_START, DROOP_END = 40e-6, 52e-6
+
+
+def droop_record(folder, case, dip, tau):
+    """Rails that fall by dip (a share) during the droop and recover with tau after it."""
+    time = np.linspace(0, 100e-6, 20001)
+    vdd = np.where((time >= DROOP_START) & (time < DROOP_END), 2.85, 3.3)
+    recovering = np.exp(-np.maximum(time - DROOP_END, 0) / tau)
+    shape = np.where(time < DROOP_START, 0.0, np.where(time < DROOP_END, 1.0, recovering)) * dip
+    np.savetxt(folder / f"startup_{case}.txt",
+               np.column_stack([time, 1.8 * (1 - shape), time, 1.76 * (1 - shape), time, vdd]))
+
+
+def startup_records(folder, taus, droops=None):
     for case, tau in taus.items():
         ramp = startup.CASES[case]
         time = np.linspace(0, ramp + 40e-6, 40001)
@@ -125,6 +138,8 @@ def startup_records(folder, taus):
         aux = aux + 0.05 * np.exp(-((time - start - 2e-6) / 0.3e-6) ** 2)
         vdd = np.minimum(time / ramp, 1) * 3.3
         np.savetxt(folder / f"startup_{case}.txt", np.column_stack([time, tune, time, aux, time, vdd]))
+    for case, (dip, tau) in (droops or {"285": (0.002, 1e-7), "250": (0.005, 1e-7)}).items():
+        droop_record(folder, case, dip, tau)
 
 
 @pytest.mark.parametrize("slow", ["1", "100"])
@@ -142,6 +157,35 @@ def test_startup_takes_the_slowest_case(tmp_path, monkeypatch, capsys, slow):
 def test_startup_fails_on_a_garbled_record(tmp_path, monkeypatch):
     startup_records(tmp_path, {case: 1e-6 for case in startup.CASES})
     (tmp_path / "startup_10.txt").write_text("0 1.0 0\n1e-6 garbled 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        startup.main()
+
+
+def test_startup_droops_give_shift_and_recovery(tmp_path, monkeypatch, capsys):
+    startup_records(tmp_path, {case: 1e-6 for case in startup.CASES},
+                    droops={"285": (0.006, 1e-7), "250": (0.5, 4e-6)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    startup.main()
+    found = figures(capsys)
+    assert found["droop_shift_pct"] == pytest.approx(0.6, rel=1e-3)
+    assert found["droop_recovery_us"] == pytest.approx(4 * np.log(50), rel=0.01)
+    assert found["settle_us"] == pytest.approx(np.log(100), rel=2e-3)
+
+
+def test_startup_fails_without_a_droop(tmp_path, monkeypatch):
+    startup_records(tmp_path, {case: 1e-6 for case in startup.CASES})
+    time = np.linspace(0, 100e-6, 2001)
+    flat = np.column_stack([time, np.full(time.size, 1.8), time, np.full(time.size, 1.76), time, np.full(time.size, 3.3)])
+    np.savetxt(tmp_path / "startup_250.txt", flat)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="no supply droop"):
+        startup.main()
+
+
+def test_startup_fails_when_a_droop_leaves_the_rail_elsewhere(tmp_path, monkeypatch):
+    startup_records(tmp_path, {case: 1e-6 for case in startup.CASES},
+                    droops={"285": (0.002, 1e-7), "250": (0.5, 1.0)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         startup.main()

@@ -15,133 +15,124 @@ L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 70 0 0 {name=l100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 200 130 0 0 {name=l101 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 180 100 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {detector divider, few uA} 240 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 70 0 0 {name=l400 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 130 0 0 {name=l401 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 180 100 0 0 {name=l402 sig_type=std_logic lab=vss}
+T {detector divider, top} 240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 560 100 0 0 {name=RDT2
 W=0.35
 L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 560 70 0 0 {name=l103 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 560 130 0 0 {name=l104 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 540 100 0 0 {name=l105 sig_type=std_logic lab=vss}
-T {detector divider, few uA} 600 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 560 70 0 0 {name=l403 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 560 130 0 0 {name=l404 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 540 100 0 0 {name=l405 sig_type=std_logic lab=vss}
+T {detector divider, top} 600 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 920 100 0 0 {name=RDT3
 W=0.35
 L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 920 70 0 0 {name=l106 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 920 130 0 0 {name=l107 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 900 100 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {detector divider, few uA} 960 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 70 0 0 {name=l406 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 920 130 0 0 {name=l407 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 900 100 0 0 {name=l408 sig_type=std_logic lab=vss}
+T {detector divider, top} 960 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1280 100 0 0 {name=RDT4
 W=0.35
 L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1280 70 0 0 {name=l109 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 1280 130 0 0 {name=l110 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 1260 100 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {detector divider, few uA} 1320 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1640 100 0 0 {name=RDT5
+C {lab_pin.sym} 1280 70 0 0 {name=l409 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 1280 130 0 0 {name=l410 sig_type=std_logic lab=det}
+C {lab_pin.sym} 1260 100 0 0 {name=l411 sig_type=std_logic lab=vss}
+T {detector divider, top} 1320 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1640 100 0 0 {name=RDB1
 W=0.35
 L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1640 70 0 0 {name=l112 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 1640 130 0 0 {name=l113 sig_type=std_logic lab=t5}
-C {lab_pin.sym} 1620 100 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {detector divider, few uA} 1680 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 100 0 0 {name=RDT6
+C {lab_pin.sym} 1640 70 0 0 {name=l412 sig_type=std_logic lab=det}
+C {lab_pin.sym} 1640 130 0 0 {name=l413 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1620 100 0 0 {name=l414 sig_type=std_logic lab=vss}
+T {detector divider, bottom} 1680 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 100 0 0 {name=RDB2
 W=0.35
 L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2000 70 0 0 {name=l115 sig_type=std_logic lab=t5}
-C {lab_pin.sym} 2000 130 0 0 {name=l116 sig_type=std_logic lab=t6}
-C {lab_pin.sym} 1980 100 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {detector divider, few uA} 2040 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 340 0 0 {name=RDT7
+C {lab_pin.sym} 2000 70 0 0 {name=l415 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 2000 130 0 0 {name=l416 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 1980 100 0 0 {name=l417 sig_type=std_logic lab=vss}
+T {detector divider, bottom} 2040 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 340 0 0 {name=RDB3
 W=0.35
 L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 310 0 0 {name=l118 sig_type=std_logic lab=t6}
-C {lab_pin.sym} 200 370 0 0 {name=l119 sig_type=std_logic lab=t7}
-C {lab_pin.sym} 180 340 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {detector divider, few uA} 240 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 340 0 0 {name=RDT8
+C {lab_pin.sym} 200 310 0 0 {name=l418 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 200 370 0 0 {name=l419 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 180 340 0 0 {name=l420 sig_type=std_logic lab=vss}
+T {detector divider, bottom} 240 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 340 0 0 {name=RDB4
 W=0.35
 L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 560 310 0 0 {name=l121 sig_type=std_logic lab=t7}
-C {lab_pin.sym} 560 370 0 0 {name=l122 sig_type=std_logic lab=t8}
-C {lab_pin.sym} 540 340 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {detector divider, few uA} 600 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 920 340 0 0 {name=RDT9
+C {lab_pin.sym} 560 310 0 0 {name=l421 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 560 370 0 0 {name=l422 sig_type=std_logic lab=b4}
+C {lab_pin.sym} 540 340 0 0 {name=l423 sig_type=std_logic lab=vss}
+T {detector divider, bottom} 600 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 340 0 0 {name=RDB5
 W=0.35
 L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 920 310 0 0 {name=l124 sig_type=std_logic lab=t8}
-C {lab_pin.sym} 920 370 0 0 {name=l125 sig_type=std_logic lab=det}
-C {lab_pin.sym} 900 340 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {detector divider, few uA} 960 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 340 0 0 {name=RDB1
+C {lab_pin.sym} 920 310 0 0 {name=l424 sig_type=std_logic lab=b4}
+C {lab_pin.sym} 920 370 0 0 {name=l425 sig_type=std_logic lab=b5}
+C {lab_pin.sym} 900 340 0 0 {name=l426 sig_type=std_logic lab=vss}
+T {detector divider, bottom} 960 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 340 0 0 {name=RDB6
 W=0.35
 L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1280 310 0 0 {name=l127 sig_type=std_logic lab=det}
-C {lab_pin.sym} 1280 370 0 0 {name=l128 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 1260 340 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {detector divider, sets the 2.7 V trip} 1320 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1640 340 0 0 {name=RDB2
+C {lab_pin.sym} 1280 310 0 0 {name=l427 sig_type=std_logic lab=b5}
+C {lab_pin.sym} 1280 370 0 0 {name=l428 sig_type=std_logic lab=b6}
+C {lab_pin.sym} 1260 340 0 0 {name=l429 sig_type=std_logic lab=vss}
+T {detector divider, bottom} 1320 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1640 340 0 0 {name=RDB7
 W=0.35
 L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1640 310 0 0 {name=l130 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 1640 370 0 0 {name=l131 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 1620 340 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {detector divider, sets the 2.7 V trip} 1680 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 340 0 0 {name=RDB3
+C {lab_pin.sym} 1640 310 0 0 {name=l430 sig_type=std_logic lab=b6}
+C {lab_pin.sym} 1640 370 0 0 {name=l431 sig_type=std_logic lab=b7}
+C {lab_pin.sym} 1620 340 0 0 {name=l432 sig_type=std_logic lab=vss}
+T {detector divider, bottom} 1680 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 340 0 0 {name=RDB8
 W=0.35
 L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2000 310 0 0 {name=l133 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 2000 370 0 0 {name=l134 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 1980 340 0 0 {name=l135 sig_type=std_logic lab=vss}
-T {detector divider, sets the 2.7 V trip} 2040 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 580 0 0 {name=RDB4
-W=0.35
-L=50
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 200 550 0 0 {name=l136 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 200 610 0 0 {name=l137 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 580 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {detector divider, sets the 2.7 V trip} 240 620 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 310 0 0 {name=l433 sig_type=std_logic lab=b7}
+C {lab_pin.sym} 2000 370 0 0 {name=l434 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 340 0 0 {name=l435 sig_type=std_logic lab=vss}
+T {detector divider, bottom} 2040 380 0 0 0.2 0.2 {}
+T {Twelve equal units, eight below det, put the rising trip near 2.6 V at tt. MPY shorts RDT1 once released, which lowers the falling trip by about 0.2 V} 2400 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 580 0 0 {name=MN1
-W=10
-L=1
+W=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,26 +148,7 @@ C {lab_pin.sym} 580 550 2 0 {name=l139 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 540 580 0 0 {name=l140 sig_type=std_logic lab=det}
 C {lab_pin.sym} 580 610 2 0 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 580 2 0 {name=l142 sig_type=std_logic lab=vss}
-T {strong pull-down, trip near Vtn} 600 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 580 0 0 {name=MP1
-W=1
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 940 610 2 0 {name=l143 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 900 580 0 0 {name=l144 sig_type=std_logic lab=det}
-C {lab_pin.sym} 940 550 2 0 {name=l145 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 580 2 0 {name=l146 sig_type=std_logic lab=vdd}
-T {weak load, keeps the trip near Vtn} 960 620 0 0 0.2 0.2 {}
+T {Sized with RL so the trip current sits near the zero-temperature-coefficient point, which halves the spread of the trip over process and temperature} 600 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 580 0 0 {name=MN2
 W=1
 L=1
@@ -326,3 +298,42 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1060 0 0 {name=CS model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 560 1030 0 0 {name=l183 sig_type=std_logic lab=out}
 C {lab_pin.sym} 560 1090 0 0 {name=l184 sig_type=std_logic lab=vss}
 T {filter capacitor} 600 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 580 0 0 {name=RL
+W=0.35
+L=80
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 920 550 0 0 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 610 0 0 {name=l144 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 900 580 0 0 {name=l145 sig_type=std_logic lab=vss}
+T {resistor load, so n1 follows vdd from 0 V and the detector reads "not ready" before any device turns on} 960 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=RN2
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 1270 0 0 {name=l190 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 200 1330 0 0 {name=l191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 1300 0 0 {name=l192 sig_type=std_logic lab=vss}
+T {holds the release low while vdd is below the inverters' thresholds} 240 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1300 0 0 {name=MPY
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 580 1330 2 0 {name=l193 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 540 1300 0 0 {name=l194 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 580 1270 2 0 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 1300 2 0 {name=l196 sig_type=std_logic lab=vdd}
+T {Shorts the top divider unit once released, so vdd must fall about 0.2 V below the rising trip before the reference is held again} 600 1340 0 0 0.2 0.2 {}
