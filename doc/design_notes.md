@@ -76,11 +76,12 @@ tripped at 3.04 V, above the 3.0 V supply, and the filter settled in 18.6 to 20.
 detector divider was set to 4:13 and the filter resistor cut to 180 kohm (regulator block
 benches).
 
-The op-amp input offset is about 2 mV (1 sigma, 10 fixed-seed samples at tt), three times the
-0.67 mV budget (regulator block benches). It shifts rail_aux by up to about 0.9 % of delta at 3 sigma, which the trim takes
-up at 27 C, and it costs trim range. A 320/2 input pair cut it to 0.74 to 0.86 mV but, with the first
-ladder, cut the auxiliary margin to 21 to 45 degrees. With the flat ladder now in place the larger
-pair can be tried again together with a rework of the compensation.
+The first cut's op-amp input offset was about 2 mV (1 sigma, 10 fixed-seed samples at tt),
+three times the 0.67 mV budget (regulator block benches). It shifted rail_aux by up to about 0.9 %
+of delta at 3 sigma, which the trim takes up at 27 C, and it cost trim range. A 320/2 input pair
+cut it to 0.74 to 0.86 mV but, with the first ladder, cut the auxiliary margin to 21 to 45
+degrees. Once the ladder was flat in frequency the larger pair went in, as the next section
+describes.
 
 ## Op-amp offset and the second stage
 
@@ -236,7 +237,8 @@ leaves little margin.
 
 The stability bench gives rail_aux 22.8 ohm at 2 MHz at ss_hot and rail_tune 16.2 ohm at ss_cold,
 both at vtune 1.17 V, against the 15 ohm budget. The op-amp compensation cannot buy the missing
-loop gain. In scratch stability runs at vtune 1.17 V and code 0 (schematic), a 24 x 24 um Miller
+loop gain. In stability bench runs at vtune 1.17 V and code 0 (schematic) with the Miller
+capacitor changed in the op-amp schematic, a 24 x 24 um Miller
 capacitor brought rail_aux at ss_hot to 17.1 ohm but cut the tuning margin at ff_hot to 44.4
 degrees, and 23 x 23 um with a 30 um nulling resistor reached 15.6 ohm with the auxiliary margin
 at ss_cold down to 10.5 degrees. The Miller capacitor stays at 28 x 28 um. The next lever is the
@@ -415,12 +417,12 @@ own folder under build/signoff/curves, and plot_curves.py names any folder that 
 The Miller fault puts the top plate of CC on x, the first stage's output, instead of out. CC and
 RZ then form a loop from x back to x and neither regulator is compensated: the stability bench
 gives pm_tune -58.3 and pm_aux -69.0 degrees at tt, -67.4 and -76.4 at ss_cold, -52.8 and -61.3
-at ff_hot (ss_hot not run by hand). A second slip, CC's bottom plate on x with RZ left hanging,
+at ff_hot (stability bench with the fault's patch applied; ss_hot was not run). A second slip, CC's bottom plate on x with RZ left hanging,
 gave 17.6 and 29.3 degrees at tt and was not kept.
 
 The INV1 fault puts MP1 of nauta_ota at L = 0.35 um. At tt with rail_tune 1.5 V and rail_aux
-1.474 V, INV1's gm rises from 0.201 to 0.452 mS and the unit's differential gm by 63 % (scratch
-block deck). The drawn core keeps its own sizes, so the transistor benches see the slip only in
+1.474 V, INV1's gm rises from 0.201 to 0.452 mS and the unit's differential gm by 63 % (a one-off
+deck of the unit alone, not kept in the project). The drawn core keeps its own sizes, so the transistor benches see the slip only in
 the next section's gm1: f0 at tt moves from 88.47 to 89.16 MHz at vtune 1.2 V and from 288.21 to
 291.55 MHz at 1.8 V (tuning bench, extracted core). The tuning rows cannot catch it, which is why
 the fault is aimed at the model's agreement with the extracted core.
@@ -443,7 +445,8 @@ extracted core at the trimmed point (model bench), and its Q 1.7 to 3.2 % low. T
 symbols give each device nrd and nrs of 0.29 / W squares of diffusion, and Magic's extraction
 gives none, so each unit in the extracted core has more gm than the schematic unit. At ff_hot with
 the rails at 1.5 and 1.47 V the unit's differential gm is 0.2478 mS as drawn in the schematic and
-0.2541 mS with nrd and nrs at zero, 2.5 % more (block run by hand). The model keeps the schematic
+0.2541 mS with nrd and nrs at zero, 2.5 % more (a one-off deck of the unit alone, not kept in
+the project). The model keeps the schematic
 unit, which is the block whose faults it must show, and the row is met with 0.2 % to spare at
 ff_hot. The difference also says that the extracted core leaves out about 1 % of f0 of diffusion
 resistance.
@@ -477,3 +480,36 @@ The bench reads three columns for each complex vector. Each later measurement po
 reparsed the deck 16 times (31 s), so the select sources are altered and rail_tune is swept in DC
 (1.3 s). A noise run failed when its input source had no AC value, so the block's input source gets
 one, and the hold resistors are noiseless.
+
+## Soft start hold and hysteresis
+
+The soft start's detector had a weak PMOS load, so below about 1.5 V its first stage could not
+pull its output up and the next inverter read it as low. The reference then charged toward 2/3
+of vtune before the supply had passed the trip, and the detector had no hysteresis, so a droop
+of vdd through the trip toggled the release.
+
+The PMOS load was replaced by a res_high_po load (RL), which holds the first stage's output at
+vdd from 0 V, and a res_high_po pull-down on the release node keeps it low while vdd is below the
+inverters' thresholds. With the first stage kept (nfet_g5v0d10v5 W 10 L 1) and RL at 200 um, the
+rising trip spread from 2.39 V at sf_hot to 3.36 V at fs_cold, above the 3.0 V supply, because
+the trip then sits near the threshold of that NMOS and follows its process and temperature
+(brownout bench on the schematic soft start, nine corners including ff_cold and the four skews).
+Sizing the first stage to W 1 L 2 with RL at 80 um puts its trip current near the point where
+the NMOS's gate voltage changes least with temperature, and the spread fell to 2.46 to 2.75 V.
+
+The first hysteresis switch (MPY, shorting the top unit of the detector divider) took its gate
+from the first stage's output. It turned off again as soon as that output rose past one PMOS
+threshold below vdd, before the next inverter flipped, so the hysteresis was only 0.02 to 0.09 V.
+Its gate now comes from the hold node, two inverters later, so it turns off only after the
+release has ended, and with twelve equal units (eight below the detector node) the hysteresis is
+0.18 to 0.20 V. The thresholds per corner are in the datasheet. The start-up bench adds two
+droops after start-up: to 2.85 V for 10 us moves neither rail by more than 0.31 %, and after a
+droop to 2.5 V both rails are back within 1 % in at most 13.6 us (ss_hot), where the droop passes
+the falling threshold and the soft start runs again.
+
+## Flow derate read back short of 5 %
+
+The flow bench read a derate of 4.9965 % on the nets with the constraints set to 5 %, because
+OpenSTA keeps sub-ps net delays in single precision, and rounded it to 5.0 %, so a derate of
+4.95 % would also have passed. The constraints now set 5.2 %, the bench prints the least derate
+unrounded, and the flow bench gives 5.198 % at the last run.
