@@ -14,7 +14,7 @@ FLOW_RESULTS := build/flow/results/sky130hd/qtrim/base
 CURVES := benches/curves.toml
 CURVE_RUNS := build/signoff/curves
 
-.PHONY: all netlists logic layout layout-plot flow flow-plot test signoff check drift crossings mismatch curves plots model-records results clean
+.PHONY: all netlists logic layout layout-plot flow flow-plot test signoff check drift crossings leaf-crossings mismatch curves plots model-records results clean
 
 all: netlists logic layout
 
@@ -89,6 +89,15 @@ drift: all
 crossings: all
 	signoff sim $(CROSSINGS) tuning stability startup trim --samples 0 --out build/signoff/crossings \
 		--corner ff_cold,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
+
+# each drawn leaf's own bench at the process skews, outside CI
+LEAF_SKEWS := sf_cold,sf_hot,sf_typical,fs_cold,fs_hot,fs_typical
+
+leaf-crossings: all
+	signoff sim benches/input_coupler_crossings.toml coupler --corner $(LEAF_SKEWS) --samples 0 -j 2 \
+		--out build/signoff/leaf_crossings/input_coupler
+	signoff sim benches/divider_crossings.toml divider --corner $(LEAF_SKEWS) --samples 0 -j 2 \
+		--out build/signoff/leaf_crossings/divider
 
 # trim of 100 mismatch samples at tt, outside CI
 mismatch: all
