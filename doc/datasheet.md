@@ -9,8 +9,9 @@ negative-resistance inverters. The trim code is held by qtrim, a small block of 
 logic on vccd. Outputs drive the next section's input directly, so two sections make the
 fourth-order filter.
 
-The resonator core is drawn in Magic. Every transistor figure in this datasheet is simulated with
-the core's extracted netlist (capacitance only) and the other blocks as schematics, and a few
+The resonator core, the input coupler and the divider are drawn in Magic. Every transistor figure
+in this datasheet is simulated with their extracted netlists (capacitance only) and the other
+blocks as schematics, and a few
 come from the Python model of the filter, as each table says. None comes from silicon.
 
 ## Pins
@@ -128,6 +129,7 @@ signoff/gmc_bpf.toml reported in the gmc_bpf overview (Results), on the extracte
 | highest rail voltage during start-up | 1.818 V | startup bench, sign-off run |
 | power at tt | 8.64 mW | power bench, transient, sign-off run |
 | area of the drawn core | 17,778 um2 | Magic layout, signoff/gmc_resonator.toml |
+| area of the input coupler and of one divider | 7,801 um2 and 13,384 um2 | Magic layouts, signoff/input_coupler.toml and signoff/divider.toml |
 | qtrim | 28 cells, 423 um2 of cells on a 60 x 60 um block | flow bench, sign-off run |
 | qtrim setup and hold slack, 20 ns clock, 5 % derate | setup 10.18 ns and hold 0.21 ns at the slow corner, setup 12.90 ns and hold 0.46 ns at the fast corner, no routing DRC or antenna violation | flow bench, sign-off run |
 
@@ -174,9 +176,19 @@ and C2 beside them, and one vss. It passes Magic's and KLayout's DRC and matches
 Netgen (signoff/gmc_resonator.toml). Drawn wiring adds about 237 fF effective to node 1 a side,
 which the MIM sizes allow for.
 
+![Layout of input_coupler](figures/input_coupler_layout.png)
+![Layout of divider](figures/divider_layout.png)
+
+The input coupler holds its two MIM banks (four 25 x 25 um units a side, bottom plates on the
+pads) and its two bias resistors as mirror images about one axis, with the bias replica on the
+axis. Each pad carries 49.9 fF of bottom plate to vss, which loads node 1 of the section that
+drives it, and each gate output 6.3 fF of wiring. The divider is one row of six equal resistors
+with a shorted dummy at each end, beside its three MIM steps. Each leaf passes Magic's and
+KLayout's DRC and matches its schematic in Netgen in its own configuration.
+
 ![Layout of qtrim](figures/qtrim_layout.png)
 
 qtrim is routed by the kit's stock OpenROAD flow (flow/qtrim, `make flow`) with the slow
 (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners and a 5 % derate on cell and net delays.
 
-Both layouts are drawn by `make layout-plot` and `make flow-plot` from the GDS of the last build.
+The layouts are drawn by `make layout-plot` and `make flow-plot` from the GDS of the last build.

@@ -477,3 +477,109 @@ The bench reads three columns for each complex vector. Each later measurement po
 reparsed the deck 16 times (31 s), so the select sources are altered and rail_tune is swept in DC
 (1.3 s). A noise run failed when its input source had no AC value, so the block's input source gets
 one, and the hold resistors are noiseless.
+
+## Input coupler and divider drawn
+
+The input coupler and the divider are drawn by layout/input_coupler.tcl and layout/divider.tcl
+from the kit's device generators, and each passes its own sign-off run (signoff/input_coupler.toml
+and signoff/divider.toml, SIGNOFF PASS) with zero DRC errors in both decks and an LVS match. In the
+coupler the two MIM banks and the two bias resistors are mirror images about the axis, with the
+replica inverter on the axis below the resistors. The divider is one row of eight equal resistors
+(six units and a dummy at each end with both heads on vss, which LVS drops) beside a chain of three
+MIM columns, one a step, in which each step's bottom-plate strap faces the next step's top plate.
+
+The kit's MIM generator stops at 30 um a side, so the schematics now hold each coupling capacitor
+as four 25 x 25 um units and each divider step as four 19.5 x 19.5 um units, with the same area
+as before. The high-resistance poly generators each draw one fixed width, so the divider's 2 um
+units are drawn by the 1.41 um generator with its width limit lifted (wmax 0). Its drawing rules
+are those of every width, and Magic extracts the result as sky130_fd_pr__res_high_po with w = 2,
+as the schematic has it. The estimated wire loads (Cwire) are gone from both schematics.
+
+The extracted figures below come from `signoff extract` and the pex check of each leaf's sign-off
+run (capacitance only, nominal wiring).
+
+| Figure | input_coupler | divider |
+|---|---|---|
+| size | 63.7 x 122.4 um, 7,801 um2 | 97.9 x 136.6 um, 13,384 um2 |
+| extracted wiring in all | 593 fF | 537 fF |
+| bottom plate to vss | 49.9 fF on pad_p, 49.9 fF on pad_n | 35.1 fF on tap_hi (C1), about 34 fF on tap_lo (C2) |
+| wiring to vss of the outputs | 6.3 fF on in_p, 6.3 fF on in_n, 0.1 fF from in_p to in_n | 7.8 fF on top |
+| metal4 over each top plate, counted against the bottom plate | 232 fF a side | 147 fF (C1), 154 fF (C2), about 154 fF (C3) |
+
+Magic counts the metal4 of each top plate against the metal3 bottom plate below it, although the
+capm plate between them shields that path. The count sits in parallel with each MIM and adds 4.5
+to 5 % to it. It is nearly equal on the three divider steps, so it barely moves the capacitive
+division, and in the coupler it raises k_in by about 0.15 % (estimate). The C2 and C3 figures are
+split from the 188 fF that extraction puts between tap_lo and vss, taking C2's bottom plate as
+equal to C1's.
+
+The rows of each leaf (sign-off runs of the leaf configurations):
+
+| Row | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| k_in at 200 MHz, worst of rail_tune at 1.2, 1.5 and 1.8 V | 0.968 | 0.973 | 0.972 | 0.963 | at least 0.94 |
+| tap_hi error from 2/3, 10 mismatch samples at tt | -0.079 to 0.042 % | | | | within 0.2 % |
+| tap_lo error from 1/3, 10 mismatch samples at tt | -0.114 to 0.119 % | | | | within 0.2 % |
+
+k_in is lowest at rail_tune 1.8 V at every corner. The gates sit on the replica's trip point
+exactly (the resistors carry no current), between 0.714 V (ss_cold) and 0.795 V (ff_hot) at
+rail_tune 1.5 V, and 20 to 24 mV above node 1 of the gm1 load. Over the 10 samples the tap errors
+have a sigma of 0.034 % (tap_hi) and 0.083 % (tap_lo), so 3 sigma of tap_lo is about 0.25 %, past
+the 0.2 % budget. Only tap_hi sets rail_tune against vtune, and tap_lo's error moves the offset of
+rail_aux, which the Q trim takes up.
+
+`make leaf-crossings` ran each leaf's bench once at sf and fs, each cold and hot at 3.0 V with low
+R and C and at 27 C and 3.3 V (benches/input_coupler_crossings.toml and
+benches/divider_crossings.toml, extracted leaves, one sample).
+
+| Figure | sf_cold | sf_hot | sf_typical | fs_cold | fs_hot | fs_typical |
+|---|---|---|---|---|---|---|
+| k_in | 0.966 | 0.965 | 0.969 | 0.963 | 0.963 | 0.967 |
+| gate bias at rail_tune 1.5 V (V) | 0.651 | 0.701 | 0.672 | 0.812 | 0.859 | 0.832 |
+| tap_hi flatness at 10 MHz (%) | -13.0 | -13.3 | -12.2 | -13.0 | -13.3 | -12.2 |
+| tap_lo flatness at 10 MHz (%) | -15.5 | -15.8 | -14.7 | -15.5 | -15.9 | -14.7 |
+
+Both rows hold at every skew. The tap ratios without mismatch stay within 1e-10 %, because the
+extraction adds no resistance.
+
+### The division is not flat at 10 MHz
+
+The divider's bench runs it inside the tuning loop, with op-amp A on tap_hi and op-amp B following
+tap_lo. At 10 MHz both taps fall 12 to 16 % below their DC ratio (-12.2 % on tap_hi and -14.7 % on
+tap_lo at tt, with 1.3 and 2.3 degrees of lag), because the input pairs of the op-amps (W 320 L 2
+um) load the taps against 3 pF steps. The schematic divider gives -11.9 % and -14.1 % in the same
+bench (`signoff sim signoff/divider.toml divider --corner tt --schematic`), so the layout adds only
+0.3 to 0.6 %. The stability bench always carried this load, so the phase margins include it. The
+steps were not resized, since a flat division would change the loop's crossover and that belongs
+with the regulator's own sizing.
+
+### The next section's coupler loads node 1
+
+The coupler's pads are node 1 of the section before, and each pad now carries its extracted
+49.9 fF of bottom plate, which the schematic MIM never had. With both leaves extracted in
+signoff/gmc_bpf.toml, f0 at vtune 1.8 V and ss_hot fell to 229.8 MHz (`signoff sim
+signoff/gmc_bpf.toml tuning --corner ss_hot`), from 233.6 MHz in the same bench run from a
+scratch copy of the configuration with the coupler as its schematic. That is under the 230 MHz
+margin target and above the specification's 220 MHz. The trim bench at ff_hot gives a gain of
+10.21 dB at Q 7.22 (`signoff sim signoff/gmc_bpf.toml trim --corner ff_hot --samples 0`),
+against 10.36 dB in the last sign-off run. The core bench, which now also simulates the
+extracted coupler, gives core_f0_high of 227.2 MHz at ss_hot (signoff/gmc_resonator.toml,
+against 230.2). The model bench still agrees, with f0 errors of 1.68 % at tt and 1.78 % at
+ff_hot (`signoff sim signoff/gmc_bpf.toml model --corner tt,ff_hot --samples 0`). The bottom
+plate follows the MIM area, which k_in and the gain at ff_hot fix, so the coupler cannot give the
+capacitance back. Recentring C2 on the larger node 1 load is the remaining lever.
+
+### Failures on the way
+
+1. The first extraction of the coupler found eight separate MIM top plates. The metal4 across each
+   gap reached 0.2 um into the plates' 0.395 um margin of bare metal3. The bridge now reaches 0.5
+   um into each unit.
+2. Extraction then reported floating metal4 pieces, because the strap filler in each gap stopped
+   0.06 um short of the generator's bottom-plate strap. The filler now overlaps the strap by 0.1 um.
+3. The first leaf configurations listed the bench loads (the gm1 units, the op-amps, the rail
+   driver and the bias) as cells with no layout, and signoff would not judge a row whose bench uses
+   a cell that is not drawn. The loads are now included as their schematic netlists under [spice],
+   as the core's configuration includes its load.
+4. The coupler's bench sets rail_tune and rail_aux itself and never uses the corner's vdd, which
+   signoff refuses without a reason. The row now gives one: the regulators hold the rails whatever
+   vdd is.
