@@ -104,8 +104,8 @@ foreach side {p n} {
 }
 
 # Replica inverter on the axis below the resistors. Its gates are contacted at
-# the top only, because a lower gate pad would sit 0.05 um from the source
-# metal. The rings take contacts on the side that meets their rail. The offsets
+# the top only, because a lower gate pad would sit 0.05 um from the metal that
+# runs past it to the rails or the drains. The rings take contacts on the side that meets their rail. The offsets
 # below are the generator's own geometry for these options (frame, diffusion
 # and pad places), read from its output; check them again after a kit update.
 set pmos_def [device_def scratch_pmos sky130::sky130_fd_pr__pfet_01v8_lvt \
@@ -127,7 +127,7 @@ box_um -$nmos_frame_x [expr {$nmos_y - $nmos_frame_y}] -$nmos_frame_x [expr {$nm
 getcell $nmos_def
 identify xmnb
 
-# source and drain strips, gate pads and ring metal about each device centre
+# find the strips, gate pads and ring metal about each device centre
 set pmos_strip [expr {[dict get $pmos l] / 2.0 + 0.145}]
 set nmos_strip [expr {[dict get $nmos l] / 2.0 + 0.145}]
 set pmos_diff_low [expr {$pmos_y - [dict get $pmos w] / 2.0 - 0.18}]
@@ -148,10 +148,8 @@ paint_rect m1 -0.23 $nmos_gate_low [expr {$nmos_strip + 0.115}] $nmos_gate_high
 # rail straps along the bottom, vss on metal1 above rail_tune on metal2
 set vss_y [expr {$nmos_y - $nmos_well - 0.5 - $rail_width / 2.0}]
 set tune_y [expr {$vss_y - $rail_width - 0.5}]
-set block_left [expr {$plate_left}]
-set block_right [expr {-$plate_left}]
-horizontal m1 $vss_y $block_left $block_right $rail_width
-horizontal m2 $tune_y $block_left $block_right $rail_width
+horizontal m1 $vss_y $plate_left [expr {-$plate_left}] $rail_width
+horizontal m2 $tune_y $plate_left [expr {-$plate_left}] $rail_width
 
 # NMOS source and ring down to vss
 paint_rect m1 [expr {-$nmos_strip - 0.115}] $nmos_ring [expr {-$nmos_strip + 0.115}] $nmos_diff_high
