@@ -7,14 +7,14 @@ CELLS := nauta_ota nauta_ota_scaled input_coupler opamp rail_driver divider soft
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/gmc_bpf.toml
 # every sign-off configuration: the drawn leaves and the core first, the whole filter last
-CONFIGS := gmc_resonator gmc_bpf
+CONFIGS := input_coupler divider gmc_resonator gmc_bpf
 CROSSINGS := benches/crossings.toml
 FLOW_CONFIG := flow/qtrim/config.mk
 FLOW_RESULTS := build/flow/results/sky130hd/qtrim/base
 CURVES := benches/curves.toml
 CURVE_RUNS := build/signoff/curves
 
-.PHONY: all netlists logic layout layout-plot flow flow-plot test signoff check drift crossings mismatch curves plots model-records results clean
+.PHONY: all netlists logic layout layout-plot flow flow-plot test signoff check drift crossings leaf-crossings mismatch curves plots model-records results clean
 
 all: netlists logic layout
 
@@ -31,7 +31,7 @@ logic: build/qtrim.vvp
 
 # drawn blocks, each rebuilt from scratch on every run from layout/NAME.tcl, with Magic's
 # output in build/layout/NAME.log
-LAYOUTS := gmc_resonator
+LAYOUTS := gmc_resonator input_coupler divider
 
 layout:
 	rm -rf build/layout
@@ -44,9 +44,15 @@ layout:
 		grep '^layout:' $$log; \
 	done
 
-# layout figure for the datasheet
+# layout figures for the datasheet, the leaves at a smaller width
+LEAF_PLOTS := input_coupler divider
+
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/gmc_resonator.gds -rd png=doc/figures/gmc_resonator_layout.png
+	@for block in $(LEAF_PLOTS); do \
+		klayout -zz -r layout/plot_layout.py -rd gds=build/layout/$$block.gds \
+			-rd png=doc/figures/$${block}_layout.png -rd width=500 || exit 1; \
+	done
 
 # qtrim through the stock OpenROAD flow, rebuilt from scratch, with the flow's output in build/flow.log
 flow:
@@ -83,6 +89,15 @@ drift: all
 crossings: all
 	signoff sim $(CROSSINGS) tuning stability startup trim --samples 0 --out build/signoff/crossings \
 		--corner ff_cold,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
+
+# each drawn leaf's own bench at the process skews, outside CI
+LEAF_SKEWS := sf_cold,sf_hot,sf_typical,fs_cold,fs_hot,fs_typical
+
+leaf-crossings: all
+	signoff sim benches/input_coupler_crossings.toml coupler --corner $(LEAF_SKEWS) --samples 0 -j 2 \
+		--out build/signoff/leaf_crossings/input_coupler
+	signoff sim benches/divider_crossings.toml divider --corner $(LEAF_SKEWS) --samples 0 -j 2 \
+		--out build/signoff/leaf_crossings/divider
 
 # trim of 100 mismatch samples at tt, outside CI
 mismatch: all
