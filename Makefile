@@ -7,7 +7,7 @@ CELLS := nauta_ota nauta_ota_scaled input_coupler opamp rail_driver divider soft
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/gmc_bpf.toml
 # every sign-off configuration: the drawn leaves and the core first, the whole filter last
-CONFIGS := gmc_resonator gmc_bpf
+CONFIGS := trim_ladder gmc_resonator gmc_bpf
 CROSSINGS := benches/crossings.toml
 FLOW_CONFIG := flow/qtrim/config.mk
 FLOW_RESULTS := build/flow/results/sky130hd/qtrim/base
@@ -31,7 +31,7 @@ logic: build/qtrim.vvp
 
 # drawn blocks, each rebuilt from scratch on every run from layout/NAME.tcl, with Magic's
 # output in build/layout/NAME.log
-LAYOUTS := gmc_resonator
+LAYOUTS := gmc_resonator trim_ladder
 
 layout:
 	rm -rf build/layout
@@ -44,9 +44,10 @@ layout:
 		grep '^layout:' $$log; \
 	done
 
-# layout figure for the datasheet
+# layout figures for the datasheet
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/gmc_resonator.gds -rd png=doc/figures/gmc_resonator_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/trim_ladder.gds -rd png=doc/figures/trim_ladder_layout.png -rd width=1000
 
 # qtrim through the stock OpenROAD flow, rebuilt from scratch, with the flow's output in build/flow.log
 flow:
