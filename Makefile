@@ -9,12 +9,13 @@ CONFIG := signoff/gmc_bpf.toml
 # every sign-off configuration: the drawn leaves and the core first, the whole filter last
 CONFIGS := trim_ladder gmc_resonator gmc_bpf
 CROSSINGS := benches/crossings.toml
+LADDER_SKEWS := benches/ladder_skews.toml
 FLOW_CONFIG := flow/qtrim/config.mk
 FLOW_RESULTS := build/flow/results/sky130hd/qtrim/base
 CURVES := benches/curves.toml
 CURVE_RUNS := build/signoff/curves
 
-.PHONY: all netlists logic layout layout-plot flow flow-plot test signoff check drift crossings mismatch curves plots model-records results clean
+.PHONY: all netlists logic layout layout-plot flow flow-plot test signoff check drift crossings ladder-skews mismatch curves plots model-records results clean
 
 all: netlists logic layout
 
@@ -84,6 +85,11 @@ drift: all
 crossings: all
 	signoff sim $(CROSSINGS) tuning stability startup trim --samples 0 --out build/signoff/crossings \
 		--corner ff_cold,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
+
+# the trim ladder's own bench at the process skews, outside CI
+ladder-skews: all
+	signoff sim $(LADDER_SKEWS) ladder --samples 0 -j 2 --out build/signoff/ladder_skews \
+		--corner sf_cold,sf_typical,sf_hot,fs_cold,fs_typical,fs_hot
 
 # trim of 100 mismatch samples at tt, outside CI
 mismatch: all

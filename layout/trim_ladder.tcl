@@ -80,7 +80,6 @@ proc resistor_array {name w l count centre_x centre_y} {
     set half_x [expr {$count * $pitch / 2.0 + 0.325}]
     place_at $generator $name $centre_x $centre_y $half_x [ring_y $l] \
         [list w $w l $l nx $count m 1 guard 1 viagb 100 viagt 100]
-    return $pitch
 }
 
 # column centres, numbered from 0 at the left dummy
@@ -89,6 +88,7 @@ proc column_x {array column} {
     return [expr {$array_x($array) + ($column - ($array_count($array) - 1) / 2.0) * $array_pitch($array)}]
 }
 
+# join two columns with a metal1 bridge over their pads
 proc join_pads {array l centre_y left right side} {
     set y [expr {$centre_y + [pad_y $l $side]}]
     paint_rect m1 [column_x $array $left] [expr {$y - 0.6}] [column_x $array $right] [expr {$y + 0.6}]
@@ -172,7 +172,6 @@ place_at sky130::sky130_fd_pr__res_high_po_2p85 rcentre $centre_x $centre_y [exp
 horizontal m1 [expr {$step_y + [ring_y $segment_l]}] [column_x step [expr {$step_count - 1}]] $centre_x 0.23
 
 # switches under their taps, gate pad down, source strip on the tap line
-set switch_cell ""
 for {set code 0} {$code < 16} {incr code} {
     set x [expr {$tap_x($code) + 0.22}]
     place_at sky130::sky130_fd_pr__nfet_01v8 switch$code $x $switch_y 0.79 2.13 \
@@ -181,7 +180,6 @@ for {set code 0} {$code < 16} {incr code} {
 }
 
 # join the switch rings and the array rings to the vss rail
-set switch_left [expr {$switch_x(15) - 0.79}]
 set switch_right [expr {$switch_x(0) + 0.79}]
 horizontal m1 [expr {$switch_y + 2.13}] $vss_x $switch_right 0.23
 horizontal m1 [expr {$step_y - [ring_y $segment_l]}] $vss_x [column_x step 0] 0.23
@@ -221,26 +219,26 @@ vertical m2 $centre_x $centre_bottom $source_y 0.3
 horizontal m2 $source_y $tap_x(0) $centre_x 0.3
 
 # channel runs: the shunt end to t[0], t[15] to Rbot, inject to Rcentre
-proc rise {x from to track} {
+proc rise {x from to} {
     via1_at $x $from
     vertical m2 $x $from $to 0.3
     via2_at $x $to
 }
 set shunt_end_y [expr {$step_y + [pad_y $segment_l [opposite [step_side 1]]]}]
-rise [column_x step 1] $shunt_end_y $track_y(shunt) shunt
-rise $tap_x(0) $tap_pad_y(0) $track_y(shunt) shunt
+rise [column_x step 1] $shunt_end_y $track_y(shunt)
+rise $tap_x(0) $tap_pad_y(0) $track_y(shunt)
 horizontal m3 $track_y(shunt) [expr {[column_x step 1] - 0.25}] [expr {$tap_x(0) + 0.25}] 0.3
 
 set centre_end_y [expr {$coarse_y + [pad_y $coarse_l [coarse_side $top_units]]}]
 set rbot_x [column_x coarse [expr {$top_units + 1}]]
 set inject_x [column_x coarse $top_units]
-rise $tap_x(15) $tap_pad_y(15) $track_y(t15) t15
-rise $rbot_x $centre_end_y $track_y(t15) t15
+rise $tap_x(15) $tap_pad_y(15) $track_y(t15)
+rise $rbot_x $centre_end_y $track_y(t15)
 horizontal m3 $track_y(t15) [expr {$tap_x(15) - 0.25}] [expr {$rbot_x + 0.25}] 0.3
 
 set centre_top [expr {$centre_y + [pad_y $centre_l top]}]
-rise $inject_x $centre_end_y $track_y(inject) inject
-rise $centre_x $centre_top $track_y(inject) inject
+rise $inject_x $centre_end_y $track_y(inject)
+rise $centre_x $centre_top $track_y(inject)
 horizontal m3 $track_y(inject) [expr {$inject_x - 0.25}] [expr {$centre_x + 0.25}] 0.3
 
 # Rdefault along the row above, t[8] end under Cbot0 and tap end under Cdefault
@@ -321,7 +319,7 @@ horizontal m3 $strap_y(top) [expr {[column_x coarse 1] - 0.25}] [expr {[plate_ce
 horizontal m3 $strap_y(t8) [expr {$t8_x - 0.25}] [expr {[plate_centre_x cdefault] + 4.0}] 0.5
 via3_at $t8_x $strap_y(t8)
 
-# Cstring's bottom plate joins the rail over the top of the row, clear of the Cdefault straps
+# Cstring's bottom plate reaches the rail over the top of the row, clear of the Cdefault straps
 set riser_x [expr {$mim_x(ctop) + 10.0}]
 lassign $mim(ctop) w l
 vertical m3 $riser_x [expr {$mim_y(ctop) + $l / 2.0 - 0.5}] [expr {$rail_strap_y + 0.25}] 1.0
@@ -331,7 +329,7 @@ horizontal m3 $rail_strap_y [expr {$riser_x - 0.5}] [expr {[plate_centre_x cstri
 
 # top end of Rtop up to its strap
 set top_pad_y [expr {$coarse_y + [pad_y $coarse_l $top_side]}]
-rise [column_x coarse 1] $top_pad_y $strap_y(top) top
+rise [column_x coarse 1] $top_pad_y $strap_y(top)
 
 # vss rail
 vertical m2 $vss_x [expr {$switch_y + 1.8}] [expr {$strap_y(vss) + 0.25}] $rail_width

@@ -225,7 +225,7 @@ T {7 % below the resistance ratio to offset the poly-to-substrate capacitance of
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 400 0 0 {name=Cfeed model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 370 0 1 {name=l256 sig_type=std_logic lab=tap}
 C {lab_pin.sym} -400 430 0 1 {name=l257 sig_type=std_logic lab=top}
-T {balances about 0.8 pF of op-amp input, wire and switch junctions against Cdefault, so tap stays within 4 % of its DC ratio up to 50 MHz at every corner} -340 380 0 0 0.2 0.2 {}
+T {balances about 0.8 pF of op-amp input, wire and switch junctions against Cdefault, so tap stays within 3 % of its DC ratio up to 50 MHz at every corner and skew} -340 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=Cdefault model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -180 0 1 {name=l258 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 800 -120 0 1 {name=l259 sig_type=std_logic lab=t[8]}

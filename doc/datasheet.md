@@ -73,7 +73,8 @@ Q depends on the balance of output conductance and negative conductance at the t
 nodes, which process, temperature and mismatch move. The auxiliary rail sets that balance, with
 rail_aux = rail_tune (1 + delta). The trim code selects a ladder tap, and a current from a replica
 inverter on rail_tune adds about 30 % of delta, so delta follows the inverter overdrive over
-temperature. The steps are 0.19 % of delta from code 4 to code 11 and grow to 0.40 % at each end.
+temperature. The steps are about 0.19 % of delta from code 4 to code 11 and grow to 0.39 % at
+code 0 and 0.42 % at code 15.
 Q rises with the code, by about 0.4 a code near the centre.
 
 Trim once per die at 27 C and 3.3 V:

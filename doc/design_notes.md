@@ -477,3 +477,87 @@ The bench reads three columns for each complex vector. Each later measurement po
 reparsed the deck 16 times (31 s), so the select sources are altered and rail_tune is swept in DC
 (1.3 s). A noise run failed when its input source had no AC value, so the block's input source gets
 one, and the hold resistors are noiseless.
+
+## Trim ladder drawn in equal segments
+
+layout/trim_ladder.tcl draws the ladder as two arrays of res_high_po in one orientation, each
+with a dummy at both ends. The 59 coarse units (2.85 x 7.6 um, Rtop from the left) form one row,
+and the 82 step segments (1.41 x 0.6 um) the row below it, with the 16 switches under their taps,
+Rdefault turned along the row above and the MIM capacitors on top. Rcentre (2.85 x 5.7 um) stands
+alone beside the step array, because its length is the fine centring lever. The script keeps the
+unit counts, the centre length and the segment counts as variables at its top.
+
+The graded steps of unequal length could not form one array, so each step is now a whole number
+of equal segments: 8, 7, 6 and 5 from code 0 to code 4, 4 up to code 11, and 5, 6, 7 and 8 up to
+code 15. Two more segments of the same array form the shunt, so the segment counts alone set the
+law. A 0.5 um segment gave a centre step of 0.18 %, so the segment is 0.6 um long, and Rcentre
+grew from 5.4 to 5.7 um to put codes 7 and 8 back where they were. Delta by code, from the ladder
+block bench at tt (op-amp B's loop closed by an ideal amplifier, rail_tune at 1.53 V, the offset
+generator's 0.32 uA into inject), in %:
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| graded lengths, schematic | -3.78 | -3.37 | -3.02 | -2.74 | -2.50 | -2.31 | -2.11 | -1.92 | -1.73 | -1.54 | -1.35 | -1.16 | -0.93 | -0.65 | -0.31 | 0.09 |
+| equal segments, extracted | -3.73 | -3.34 | -3.00 | -2.72 | -2.49 | -2.30 | -2.11 | -1.92 | -1.73 | -1.54 | -1.34 | -1.15 | -0.91 | -0.62 | -0.27 | 0.15 |
+
+The steps run from 0.39 % at code 0 through 0.19 % over codes 4 to 11 to 0.42 % at code 15. In
+the same bench one coarse unit moved from Rtop to Rbot lowers every code by 4.6 % of delta (code
+8 from -1.73 to -6.34 %), and one moved back raises every code by 5.1 %, with the steps scaled by
+-9 % and +10 %. The schematic's earlier rule of 1.6 % a unit was three times too small. One um of
+Rcentre still moves every code by 0.185 %.
+
+With about 8 kohm from the ends of the step string to tap 8, against about 0.7 kohm before, t[0]
+and t[15] stopped following tap 8 above a few MHz, and the substrate capacitance of Rtop pulled
+them down. The first extracted ladder fell 9.0 % below its DC ratio at 50 MHz at code 0 and 5.5 %
+at code 15 (ladder bench conditions, 0.64 pF on the tap). Capacitors across the two halves of the
+string (1 pF from t[0] to t[8] and from t[8] to t[15]) left code 0 at -6.6 %. A MIM from rail_aux
+to t[0] (Cstring) feeds the missing current instead. At 9.5 x 9.5 um it overshot to +6.8 %, and
+at 8 x 8 um with Cfeed cut from 13 to 12.5 um, to take off the 1 to 2 % that Cstring adds to every
+code, the largest change is 2.1 % at the four corners.
+
+Two slips cost a run each. A via3 onto t[0]'s pad without the via2 below it left Cstring's top
+plate open, which LVS reported as an extra net. Scratch decks run by hand without `set
+ngbehavior=hsa` gave a change of 2.96 % at 50 MHz where the ladder bench gave 6.83 % on the same
+netlist, while the DC ratios agreed to 1e-5, so AC scratch runs now use the start-up file of a
+sign-off run.
+
+The extracted ladder is 205.8 x 70.8 um (14,555 um2) with 722 fF of wiring in all. The tap output
+carries 137 fF: 81 fF to t[8] and 17 fF to rail_aux, in parallel with Cdefault and Cfeed, and
+28 fF to vss. The schematic's 20 fF estimate on the tap was removed.
+
+The ladder bench (`signoff run signoff/trim_ladder.toml`, and `make ladder-skews` for the
+skews) drives the extracted ladder alone: rail_aux at 1.5 V from a native follower, selects
+through kit buffers from vccd, 0.32 uA into inject and a 0.64 pF MIM on the tap. The skews pair
+the slow NMOS (sf) with 3.0 V, vccd 1.62 V and high R and C, the fast NMOS (fs) with 3.6 V, vccd
+1.98 V and low R and C, and run each also at 27 C and 3.3 V.
+
+| Corner | ratio at code 8 | code 0 less code 8 | code 8 less code 15 | change to 50 MHz |
+|---|---|---|---|---|
+| tt | 0.33922 | 0.006984 | 0.006328 | 1.69 % |
+| ss_cold | 0.33953 | 0.006975 | 0.006323 | 2.11 % |
+| ss_hot | 0.33965 | 0.006821 | 0.006183 | 2.05 % |
+| ff_hot | 0.33889 | 0.006987 | 0.006331 | 2.08 % |
+| sf, -20 C | 0.33955 | 0.007016 | 0.006359 | 2.58 % |
+| sf, 27 C | 0.33922 | 0.006987 | 0.006330 | 1.85 % |
+| sf, 85 C | 0.33967 | 0.006860 | 0.006217 | 2.54 % |
+| fs, -20 C | 0.33879 | 0.007118 | 0.006449 | 2.61 % |
+| fs, 27 C | 0.33922 | 0.006981 | 0.006326 | 1.98 % |
+| fs, 85 C | 0.33888 | 0.006955 | 0.006301 | 2.64 % |
+
+Every skew meets the rows of signoff/trim_ladder.toml.
+
+With the extracted ladder in signoff/gmc_bpf.toml, the trim bench (`signoff sim
+signoff/gmc_bpf.toml trim --samples 0`, extracted core and ladder) keeps the figures of the
+graded ladder within 0.02 in Q and 0.02 dB in gain:
+
+| Corner | kept code | Q | gain (dB) | Q change from the 27 C trim | required delta |
+|---|---|---|---|---|---|
+| tt | 7 | 7.814 | 11.15 | 0.00 | -1.83 % |
+| ss_cold | 9 | 7.758 | 11.23 | -0.41 | -1.61 % |
+| ss_hot | 9 | 8.009 | 11.37 | -0.16 | -1.61 % |
+| ff_hot | 6 | 7.239 | 10.35 | -0.67 | -2.05 % |
+
+Ten mismatch samples at tt (`--samples 10`) kept codes 6 to 10 with Q from 7.80 to 8.19 and gain
+from 11.17 to 11.61 dB. The stability bench at ss_hot (`signoff sim signoff/gmc_bpf.toml
+stability --corner ss_hot`) gives pm_aux_deg of 79.39 against 79.46 with the graded schematic
+ladder, and rail_aux 22.96 ohm at 2 MHz.
