@@ -10,6 +10,8 @@ MIM capacitors, so regulator noise reaches the core as common mode, where the co
 inverters reject it. A 4-bit trim register (qtrim, on the 1.8 V logic supply) selects the ladder tap. The
 resonator core (gmc_resonator), the input coupler and the divider are drawn in Magic, and every
 bench simulates their extracted netlists.
+resonator core (gmc_resonator) and the trim ladder are drawn in Magic, and every bench simulates
+their extracted netlists.
 
 ```
  vtune ─► divider 2/3 ─► soft start ─► op-amp A ─► RC ─► native follower ─┬─► rail_tune
@@ -38,6 +40,11 @@ figures. Every analog bench simulates the extracted core, input coupler and divi
 Magic layouts, capacitance extracted) with every other block as its schematic. You can see it in any run's deck:
 the netlist of the cells, for example build/signoff/gmc_bpf/spec/tuning/tt/cells.spice, opens with
 `* gmc_resonator, extracted by Magic`. The sign-off tool labels such a mixed run "schematic" in
+figures. Every analog bench simulates the drawn blocks as extracted (gmc_resonator and
+trim_ladder from their Magic layouts, capacitance extracted) with every other block as its
+schematic. You can see it in any run's deck: the netlist of the cells, for example
+build/signoff/gmc_bpf/spec/tuning/tt/cells.spice, holds `* gmc_resonator, extracted by Magic` and
+`* trim_ladder, extracted by Magic`. The sign-off tool labels such a mixed run "schematic" in
 its own table, because the other blocks are not drawn. Q and gain are taken after trim at 27 C and
 3.3 V, with vtune alone retuned to f0 = 200 MHz at the corner. Mismatch rows give the range over 10
 fixed-seed samples. Rows that the specification binds at one corner, and the logic and flow rows,
@@ -92,6 +99,14 @@ core is 17,778 um2 with 1.46 pF of extracted wiring in all. The input coupler (7
 divider (13,384 um2) pass their own runs in the same way, each with a row of its own: k_in of at
 least 0.94 at 200 MHz into the next gm1, and both tap ratios within 0.2 % over 10 mismatch
 samples.
+
+The trim ladder is drawn as two arrays of equal res_high_po segments, each with a dummy at both
+ends: 59 coarse units and 82 step segments, with every step a whole number of segments. It passes
+its own run (signoff/trim_ladder.toml) with zero DRC errors, an LVS match and four rows of the
+project's own on the extracted ladder alone: the tap ratio at code 8 within a window that keeps
+the trim range centred, the spans from code 0 to code 8 and from code 8 to code 15, and the
+change of the tap ratio up to 50 MHz. The ladder is 14,555 um2 with 722 fF of extracted wiring,
+137 fF of it on the tap output.
 
 The model (model/gmc_bpf_model.py) takes each transconductor's gm with its excess phase, its
 output conductance less the negative conductance of INV4 and INV5, and the node capacitances
@@ -152,6 +167,7 @@ the design notes.
 
 ![Layout of input_coupler](doc/figures/input_coupler_layout.png)
 ![Layout of divider](doc/figures/divider_layout.png)
+![Layout of trim_ladder](doc/figures/trim_ladder_layout.png)
 
 ![Layout of qtrim](doc/figures/qtrim_layout.png)
 
@@ -159,6 +175,9 @@ The figures are generated: the response by `make plots` (doc/figures/plot_respon
 `signoff sim` of the tuning and trim benches at tt on the extracted core), the layouts of the core
 and the drawn leaves by `make layout-plot` (layout/plot_layout.py, from the GDS that each Magic
 script writes) and the
+`signoff sim` of the tuning and trim benches at tt on the extracted core), the core's layout by
+`make layout-plot` (layout/plot_layout.py, from the GDS that the Magic script writes), the trim
+ladder's layout by the same target, and the
 trim logic's layout by `make flow-plot` (the same script, from the GDS of the OpenROAD flow).
 
 ## Use
@@ -178,6 +197,15 @@ the core and the drawn leaves (build/layout/NAME.gds) from their Magic scripts:
 Run the unit tests of the measurement code and then every sign-off run at all four corners: the
 drawn leaves (signoff/input_coupler.toml and signoff/divider.toml), the drawn core
 (signoff/gmc_resonator.toml) and the whole filter (signoff/gmc_bpf.toml):
+Build every netlist from the xschem sources, the trim logic image from the RTL and the layouts of the
+core and the trim ladder (build/layout/gmc_resonator.gds and build/layout/trim_ladder.gds) from
+their Magic scripts:
+
+    make
+
+Run the unit tests of the measurement code and then every sign-off run, the trim ladder
+(signoff/trim_ladder.toml), the drawn core (signoff/gmc_resonator.toml) and the whole filter
+(signoff/gmc_bpf.toml), at all four corners:
 
     make check
 
@@ -190,6 +218,7 @@ runs stay outside CI and are recorded in the design notes and the model records:
 | `make drift` | the trim bench at tt, ss_cold and ff_hot, each at -20, 27 and 85 C |
 | `make crossings` | the tuning, stability, startup and trim benches at the crossings of the ranges (benches/crossings.toml) |
 | `make leaf-crossings` | the coupler and divider benches at the process skews sf and fs (benches/input_coupler_crossings.toml and benches/divider_crossings.toml) |
+| `make leaf-crossings` | the trim ladder's own bench at the sf and fs process skews (benches/trim_ladder_crossings.toml) |
 | `make mismatch` | the trim bench with 100 mismatch samples at tt |
 | `make curves` | the datasheet's curves (benches/curves.toml): the tuning law at the four corners, Q against the trim code, the noise spectrum and IM3 against tone level at tt, each into its own folder under build/signoff/curves |
 | `make plots`, `make layout-plot` | the datasheet's figures from the runs above, and the layout figures |
@@ -212,6 +241,13 @@ The datasheet gives the tuning law, the trim procedure, the curves and the sourc
 | benches/ | every bench, named after the figures it prints (decks, command benches and post scripts), the shared bench module filter_bench.py, the testbench fixture, the crossing corners of the filter and of the drawn leaves and the curve benches of the datasheet (curves.toml) |
 | tests/ | unit tests of the measurement code, the model and the logic and flow benches, sample reports in tests/cases, and tests/faults with the planted faults |
 | signoff/ | the sign-off configurations of the filter, the core and the drawn leaves, the locked limits and the pending list |
+| layout/ | the Magic scripts of the drawn core and the trim ladder, their shared painting helpers and the script of the layout figures |
+| rtl/ | qtrim.sv, the trim register and one-hot decode |
+| model/ | the Python model of the filter and the generator of its records |
+| flow/ | the OpenROAD flow configuration of qtrim, its constraints and its sign-off timing script |
+| benches/ | every bench, named after the figures it prints (decks, command benches and post scripts), the shared bench module filter_bench.py, the testbench fixture, the crossing corners, the trim ladder's own bench and its skew corners, and the curve benches of the datasheet (curves.toml) |
+| tests/ | unit tests of the measurement code, the model and the logic and flow benches, sample reports in tests/cases, and tests/faults with the planted faults |
+| signoff/ | the sign-off configurations, the corners of the drawn leaves, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, model records, figures and the generators of the figures and of the results table |
 
 ## CPU time
