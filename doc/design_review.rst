@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reviewers who had no part in it and worked
-concrete cases through it by hand. After the first cut, the changed plan was reviewed twice more
+concrete cases through it by reading and calculation. After the first cut, the changed plan was reviewed twice more
 in the same way: once for the first cut's findings and the layout, and once for the new unit
 sizing, the tracking offset generator and the trim ladder, by a reviewer who read only the
-requirements and the plan. Nothing was simulated in any review. Each row gives the failing case,
-its severity, the fix or the reason for none, and the bench or run that covers it. The figures
-that close each row are in the gmc_bpf overview's table of results.
+requirements and the plan. Nothing was simulated in those reviews. Each row gives the failing
+case, its severity, the fix or the reason for none, and the bench or run that covers it. The
+figures that close each row are in the gmc_bpf overview's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +58,8 @@ that close each row are in the gmc_bpf overview's table of results.
      - medium
      - qtrim decodes one-hot from a 4-bit register reset to code 8, and a resistor from the tap
        output to tap 8 defines the tap while vccd is absent.
-     - startup bench case with vccd at 0, stability bench case with vccd at 0; the logic reset
-       test is not built yet
+     - startup bench case with vccd at 0, stability bench case with vccd at 0, logic bench
+       (logic_reset, the reset test in Icarus)
    * - rail_aux at code 15 and vtune 1.8 V reaches 1.910 V with 10 mV of rail error, above the
        1.90 V steady stress budget.
      - medium
@@ -141,8 +141,9 @@ that close each row are in the gmc_bpf overview's table of results.
        cannot hold 2.87 % of process spread plus 3 sigma of mismatch.
      - high
      - The offset generator follows process as well as temperature, so the ladder covers mainly
-       mismatch. Steps are 0.19 % from code 4 to code 11 and grow to 0.40 % at each end, so no
-       step moves Q by much more than 0.8.
+       mismatch. Steps are 0.19 % from code 4 to code 11 and grow to about 0.40 % at each end, so
+       no step moves Q by much more than 0.8. The drawn ladder makes every step a whole number of
+       equal segments (8, 7, 6, 5, then 4 for seven steps, then 5 to 8).
      - trim bench (required_delta_pct, kept code over 10 mismatch samples at every corner), make
        mismatch
    * - An offset made wholly by a replica current over-corrects when hot, because the replica's
@@ -176,3 +177,143 @@ that close each row are in the gmc_bpf overview's table of results.
      - The stability bench runs at vtune 1.17 and 1.815 V, so the inputs reach 0.39 and 1.21 V, and
        the startup bench runs at vtune 1.815 V. At ss_cold the loop gain there is at least 64 dB.
      - stability bench (its log gives the low-frequency loop gain), startup bench
+
+
+Review of the signed-off design
+-------------------------------
+
+With both configurations signed off, the landed design was run at corners outside the sign-off
+set, and its circuits, benches and documents were read by reviewers with no part in them. The
+rows below are what they found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The core bench held rail_aux at the code 8 ratio measured at tt at all four corners and
+       never checked that either rail reached its target, so a wrong rail would have shifted
+       core_f0_high unseen.
+     - medium
+     - The core bench sets rail_aux where the rail divider, the offset generator and the trim ladder
+       at code 8 put it at the same corner, and its post script fails when either rail ends more
+       than 1 mV from its target.
+     - core bench (rail errors in its figures), tests of the core post script
+   * - The trim bench printed whether a mismatch sample kept one draw through the trim (the
+       repeated trim point's Q and offset) and bounded neither, so a redraw between the search and
+       the corner would have passed.
+     - medium
+     - The trim procedure stops with an error when the repeated point's Q differs by more than
+       0.01 or its offset by more than 1 uV.
+     - every bench that trims, tests of the trim procedure with a stand-in filter
+   * - The regulator noise share left out the offset generator, whose noise reaches rail_aux
+       through the ladder, and its test used a printout of two blocks.
+     - medium
+     - The offset generator counts in the share. A test reads the instances of gmc_bpf and
+       requires every one but the coupler and the core to be claimed, and checks the share over a
+       printout with a device under every instance.
+     - noise bench (reg_share_pct), tests of the noise share
+   * - No test called either trim procedure, so dropping the 27 C condition from the search or
+       keeping the last candidate code instead of the nearer one passed every test.
+     - medium
+     - Both procedures are tested against a stand-in filter of known Q against code, temperature
+       and supply that records every setting: the search runs only at 27 C and 3.3 V, the nearer
+       code is kept on both sides of a midpoint, and a NaN Q stops the trim. The Monte Carlo
+       weights of the model records are tested for the known mean and covariance.
+     - unit tests of the trim procedures and the weights
+   * - The model records compared the model with typed-in bench figures, so the comparison could
+       never fail.
+     - low
+     - `make model-records` runs the im3 and noise benches after the model runs, and the records
+       read their figures and stop when one is missing or older than the model runs.
+     - make model-records, tests of the records' reading
+   * - The flow bench rounded the derate to 0.1 %, so 4.95 % would have printed 5.0 and passed.
+     - low
+     - The constraints set 5.2 %, which single-precision net delays read back above 5 %, and the
+       bench prints the least derate unrounded.
+     - flow bench (flow_derate), tests of the flow bench's timing reader
+   * - The loop probe of the stability bench, ideal sources, sat in spice/regulator.spice, a
+       product block that a drawn regulator's LVS will refuse.
+     - medium
+     - The probed regulator is a bench-only wrapper that the stability bench includes in place of
+       the product's regulator level, and the bench sets each probe with alter.
+     - stability bench (pm_tune, pm_aux)
+   * - The soft start's detector output floated below the detector's threshold (a false release
+       near 1.4 to 1.53 V), and the detector had no hysteresis, so a droop of vdd through the trip
+       could toggle the release.
+     - high
+     - A resistor load holds the detector output at vdd from 0 V, a pull-down holds the release
+       low below the inverters' thresholds, and a switch on the hold node shorts one unit of the
+       detector divider once released, for 0.18 to 0.20 V of hysteresis. The first stage is sized
+       so that its trip current sits near the NMOS's zero-temperature-coefficient point.
+     - brownout bench (release_threshold, brownout_hysteresis), start-up bench droop cases
+       (droop_shift, droop_recovery)
+   * - The recentring rule written on the trim ladder (one coarse unit is about 1.6 % of delta) is
+       off by about three times.
+     - low
+     - Measured on the drawn ladder: one coarse unit moved from the top to the bottom lowers every
+       code by 4.6 % of delta, and one moved back raises it by 5.1 %. The rule on the schematic
+       says so.
+     - ladder bench (tap ratio at codes 0, 8 and 15)
+   * - The documents gave no loads or levels for most pins, no supply current per supply, no
+       power-up order or brown-out behaviour, a wrong first trim step, no settling time between
+       code loads and no action for a search that fails, claimed a fourth-order filter no run had
+       shown, and disagreed with each other on several figures.
+     - low
+     - The datasheet is a user guide with those items, each figure stands once and names its run,
+       and the fourth-order mode is described as planned.
+     - the datasheet and the overview; no run
+
+Plan beyond the specification
+-----------------------------
+
+These rows come from the review of the plan's section "Beyond the specification". None of the
+parts they cover is built yet, so each row names the run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Power-down with the bias off leaves each native follower's gate on its filter MIM at 2.3 to
+       2.65 V, and with the gate clamped to vss the native device still conducts about 40 uA at
+       ff and 85 C.
+     - high
+     - Hold the references, clamp each follower gate to vss behind its filter resistor, then turn
+       the bias off. A g5v0d10v5 PMOS opens each follower's drain. Release runs in reverse through
+       the soft start. Not built yet.
+     - power-down current row at ff_hot and the start-up bench from power-down, once built
+   * - One tuning follower for two cores (4.8 mA) needs its gate near 2.86 V at ss and 3.0 V,
+       above the op-amp's swing, so rail_tune stops short at vtune 1.8 V and f0 falls to 209 to
+       224 MHz.
+     - high
+     - A follower for each core from a common gate node, or one of twice the width with the phase
+       margin rechecked. Not built yet.
+     - tuning, stability and start-up benches of the fourth-order mode at ss_cold and ss_hot,
+       once built
+   * - In a maximally flat cascade at 20 mV tones the second section sees about 50 mV a tone and
+       its IM3 reaches about -34 dBc, and both cores' 2 MHz currents on one rail add about -38 dBc.
+     - high
+     - The cascade is budgeted in the model first, IM3 is taken at tones of equal output amplitude
+       to the second-order test, and rail_tune's impedance at 2 MHz falls near 4 ohm or each core
+       gets its own follower. Not built yet.
+     - model records of the fourth-order mode and its im3 bench, once built
+   * - The flat extracted macro leaves the stability bench no net for its probe, so the phase
+       margin rows could not run on it.
+     - high
+     - The benches keep the extracted leaves, and the macro's own configuration runs DRC, LVS and
+       a closed-loop row (settling after a vtune step, rail impedance) on the flat macro. Not
+       built yet.
+     - signoff/gmc_bpf_macro.toml, once built
+   * - A stagger by a capacitor ratio of 1.133 cannot reuse the signed-off core, and with 10 % MIM
+       the MIM corners move the ratio by +/-10 %, so the bandwidth spans 32 to 38 MHz.
+     - medium
+     - Stagger by capacitance only with at least 12 % MIM on node 1 and both sections new, or a
+       synchronous pair of the signed-off core, chosen by the model. Not built yet.
+     - model records and the tuning bench of the fourth-order mode, once built
