@@ -79,10 +79,15 @@ drift: all
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --at temp=-20,27,85 --samples 0 \
 		--out build/signoff/drift
 
-# each block's shortest bench where the ranges cross, outside CI
+# each block's shortest bench where the ranges cross, then the process skews, outside CI; both
+# runs go ahead even when one misses a row, and the target fails after them
 crossings: all
-	signoff sim $(CROSSINGS) tuning stability startup trim --samples 0 --out build/signoff/crossings \
-		--corner ff_cold,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
+	@status=0; \
+	signoff sim $(CROSSINGS) tuning stability startup trim --samples 0 -j 3 --out build/signoff/crossings \
+		--corner ff_cold,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives || status=1; \
+	signoff sim $(CROSSINGS) tuning trim im3 stability startup --samples 0 -j 3 --out build/signoff/crossings_skew \
+		--corner sf_cold,sf_hot,fs_cold,fs_hot,sf_typical,fs_typical || status=1; \
+	exit $$status
 
 # trim of 100 mismatch samples at tt, outside CI
 mismatch: all
