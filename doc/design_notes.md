@@ -477,3 +477,108 @@ The bench reads three columns for each complex vector. Each later measurement po
 reparsed the deck 16 times (31 s), so the select sources are altered and rail_tune is swept in DC
 (1.3 s). A noise run failed when its input source had no AC value, so the block's input source gets
 one, and the hold resistors are noiseless.
+
+## Process skews
+
+The trim and the offset generator were shaped on tt, ss and ff, where both device types move
+together. The skew corners move them apart, and in this kit they move the PMOS further than ss and
+ff do. The kit's sf corner has a fast NMOS and a slow PMOS (at 27 C and the trimmed rail the unit's
+Vtn is 0.490 V and its Vtp magnitude 0.616 V, against 0.532 and 0.461 V at tt), and fs the reverse
+(0.573 and 0.299 V). `make crossings` now also runs the tuning, trim, im3, stability and startup
+benches at six skew corners of benches/crossings.toml. Each cold and hot skew takes the supply and
+passives that stressed it most in trial runs of all four combinations (trim, tuning, stability and
+startup benches, extracted core). Supply moved Q and gain by less than 0.02, so supply was chosen on
+the loops and start-up, and passives on gain and Q. At fs and 85 C, high R and C gave the larger fall
+of Q (-1.40) and low R and C the lower gain (9.50 against 9.76 dB), and low R and C was kept because
+gain is the row that fails.
+
+The table comes from `signoff sim benches/crossings.toml tuning trim im3 stability startup --corner
+sf_cold,sf_hot,fs_cold,fs_hot,sf_typical,fs_typical --samples 0 -j 3`, one sample, extracted core.
+The system row comes from the system bench at fs_hot and fs_typical in a separate run. The margin
+targets are the project's own.
+
+| Figure | sf_cold | sf_hot | fs_cold | fs_hot | sf_typical | fs_typical | Specification | Target |
+|---|---|---|---|---|---|---|---|---|
+| process, temperature, supply, R and C | sf, -20 C, 3.6 V, low | sf, 85 C, 3.0 V, high | fs, -20 C, 3.0 V, high | fs, 85 C, 3.0 V, low | sf, 27 C, 3.3 V | fs, 27 C, 3.3 V | | |
+| f0 at vtune 1.2 V (MHz) | 30.2 | 89.5 | 88.4 | 129.1 | 59.9 | 111.2 | at most 180 | |
+| f0 at vtune 1.8 V (MHz) | 284.8 | 252.3 | 319.4 | 281.4 | 268.8 | 301.2 | at least 220 | 230 |
+| kept code | 8 | 9 | 9 | 6 | 8 | 8 | | |
+| Q at the 27 C trim | 8.17 | 7.89 | 8.03 | 7.83 | 7.82 | 8.12 | | |
+| Q after trim | 7.41 | 7.92 | 8.53 | **6.64** | 7.82 | 8.12 | 6.5 to 9.5 | 7.0 to 9.0 |
+| change of Q from the 27 C trim | **-0.76** | +0.02 | +0.49 | **-1.19** | 0 | 0 | budget +/-0.8 | |
+| gain at f0, trim bench (dB) | 10.69 | 11.38 | 12.07 | **9.50** | 11.21 | 11.45 | 10 to 14 | 10.5 |
+| gain at f0, system bench (dB) | | | | **9.32** | | 11.23 | 10 to 14 | 10.3 |
+| IM3 (dBc) | -38.4 | -43.4 | -37.4 | -40.4 | -41.5 | **-39.2** | -40 (binding at typical) | -41 |
+| phase margin, tuning and auxiliary loops (deg) | 54.5, 59.5 | 68.8, 79.8 | 72.9, 73.7 | 57.5, 73.6 | 63.8, 70.7 | 66.8, 76.0 | at least 45 | |
+| rail impedance at 2 MHz, rail_tune and rail_aux (ohm) | 5.7, 6.3 | 15.0, 21.9 | 9.9, 13.8 | 6.5, 10.8 | 10.2, 12.3 | 6.7, 10.4 | budget 15 | |
+| start-up settle (us) | 7.3 | 13.5 | **22.7** | 8.4 | 10.1 | 10.7 | at most 20 | |
+| rail peak in start-up (V) | 1.814 | 1.814 | 1.814 | 1.814 | 1.814 | 1.814 | at most 1.95 | 1.90 |
+
+Three rows of the specification are missed at a skew: gain at fs_hot, IM3 at fs at 27 C and 3.3 V,
+and start-up settling at fs_cold. The causes below come from block runs (scratch decks, ideal rails
+at the rails that the trim bench found, schematic unit) and from the model bench.
+
+### Q drift and gain at fs and 85 C
+
+Q = 8 needs a fixed net damping. Block runs of one unit show that the cross pair must fall short of
+the load pair by (kappa g - Go), where g is the unit's gm, Go the output conductance of its three
+inverters and kappa lies between 4.8 and 5.5 % at every process and temperature. The offset that
+rail_aux needs is that conductance divided by S, the slope of the cross pair's conductance with
+rail_aux. Every PMOS of the unit runs with its drain at its gate, so its margin to the triode edge
+is its own threshold. At fs that threshold is small and falls further when hot, so Go rises steeply
+and the offset that Q = 8 needs falls:
+
+| Unit at the trimmed rail | Vtp (V) | trip point (V) | Go (uS) | S (uS/mV) | offset needed (mV) | replica current (uA) | gm/go, INV3 |
+|---|---|---|---|---|---|---|---|
+| tt, -20 / 27 / 85 C | 0.55 / 0.46 / 0.35 | 0.74 / 0.76 / 0.78 | 5.6 / 6.2 / 7.4 | 0.224 / 0.188 / 0.156 | 23.8 / 28.0 / 28.2 | 0.26 / 0.32 / 0.39 | 75 / 70 / 60 |
+| sf, -20 / 27 / 85 C | 0.71 / 0.62 / 0.51 | 0.69 / 0.70 / 0.73 | 5.2 / 5.8 / 6.6 | 0.243 / 0.200 / 0.164 | 18.4 / 24.4 / 28.5 | 0.22 / 0.28 / 0.35 | 78 / 74 / 67 |
+| fs, -20 / 27 / 85 C | 0.39 / 0.30 / 0.19 | 0.79 / 0.81 / 0.84 | 6.4 / 7.4 / 9.9 | 0.202 / 0.172 / 0.146 | 28.8 / 28.6 / 16.8 | 0.31 / 0.36 / 0.44 | 69 / 60 / 45 |
+
+Between -20 and 85 C the needed offset rises by 4.4 mV at tt, 7.8 mV at ss and 10.1 mV at sf, and
+falls by 2.1 mV at ff and 12.1 mV at fs. The offset generator delivers the same rise of about
+5.5 mV at every corner, because its replica current follows the overdrive alone. At fs and 85 C
+rail_aux therefore sits 14 to 15 mV too low, and with about -0.10 of Q a millivolt Q falls by 1.2 to
+1.4 and the gain below 10 dB. The same law leaves sf at -20 C 4 mV short (-0.76). Note that gm/go
+of INV3 to INV6 falls to 45 at fs and 85 C, under the floor of 50.
+
+No share of the present replica current can fix this. fs and sf need slopes of opposite sign at
+the same temperature, 16 mV apart at 85 C, and a common slope leaves at best about +/-8 mV, or about
++/-1 in Q. A longer PMOS would lower Go, but the capacitance it adds per unit of gm costs f0 at
+vtune 1.8 V at ss_hot, which has 6 % left. Raising the trim target buys gain at fs_hot but costs
+IM3 at fs_typical (0.3 to 0.6 dB for a target of 8.3) and pushes fs_cold toward the top of the Q
+window. A tracking law whose temperature slope carries the sign of the skew, taken from the replica's
+trip point against half of rail_tune, fits the five processes at -20 and 85 C and the four skew
+crossings within 3.2 mV in a fit to the block-run currents. That change of the offset generator is an architecture change and goes to a
+design review before it is built.
+
+### IM3 at fs and 27 C
+
+The model bench at 27 C and 3.3 V (`signoff sim benches/crossings.toml model --corner
+tt,sf_typical,fs_typical --samples 0`) splits the product into its static and charge parts:
+
+| Model bench | tt | sf_typical | fs_typical |
+|---|---|---|---|
+| IM3, model (dBc) | -42.9 | -44.5 | -39.2 |
+| IM3, im3 bench (dBc) | -41.1 | -41.5 | -39.2 |
+| static part (dBc) | -43.1 | -42.1 | -38.7 |
+| charge part (dBc) | -40.5 | -39.5 | -42.6 |
+| unit alpha3 / alpha1 (1/V^2) | -0.41 | -0.56 | -0.36 |
+
+At tt and sf the static and charge parts partly cancel. At fs the static part is 4.4 dB larger
+than at tt while the unit's own cubic is smaller, so the extra term comes from the node
+conductances, where the cross pair's negative conductance compresses with the swing as its PMOS
+nears triode (see IM3 of the first cut, split into its parts). The lever is again the PMOS of INV4
+and INV5. A longer cross pair was tried earlier and lost f0 at vtune 1.8 V at ss_hot, so no fix is
+proposed here, and a higher trim target would make this row worse.
+
+### Start-up settling at fs and -20 C
+
+The soft start's detector releases the reference when the NMOS of its first stage overcomes a long
+PMOS load. A DC sweep of soft_start alone puts the release at 2.97 V of supply at fs_cold, against
+2.75 V at ss_cold, 2.68 V at fs_typical and 2.30 V at tt, because the skew makes that NMOS slower and
+the load faster. On a 100 us ramp to 3.0 V the rails start to rise only after the ramp ends, and
+settle 22.7 us after the ramp passes 90 %. At 3.6 V the same corner settles in 13.3 us. A release
+at 2.97 V leaves no room for the detector's own mismatch, so the part can fail to start at 3.0 V.
+Raising the detector's divider ratio from 4/13 to about 0.32 puts the fs_cold release near 2.85 V
+and lowers every other release by 4 %. The lower end must then be checked at ss_hot (1.90 V) and at
+the fast-NMOS corners, where the DC sweep from 1.0 V found no release point.
