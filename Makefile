@@ -14,7 +14,7 @@ FLOW_RESULTS := build/flow/results/sky130hd/qtrim/base
 CURVES := benches/curves.toml
 CURVE_RUNS := build/signoff/curves
 
-.PHONY: all netlists logic layout layout-plot flow flow-plot test signoff check drift crossings leaf-crossings mismatch curves plots model-records results clean
+.PHONY: all netlists logic layout layout-plot flow flow-plot test signoff check drift crossings leaf-crossings mismatch curves guide plots model-records results clean
 
 all: netlists logic layout
 
@@ -125,6 +125,22 @@ curves: all
 	signoff sim $(CURVES) codes --corner tt --samples 0 --out $(CURVE_RUNS)/codes
 	signoff sim $(CURVES) spectrum --corner tt --samples 0 --out $(CURVE_RUNS)/spectrum
 	signoff sim $(CURVES) tones --corner tt --samples 0 --out $(CURVE_RUNS)/tones
+
+# datasheet's pins, supplies, thresholds, droops, rail impedance and code-load settling at the four
+# corners, outside CI, each bench in its own folder; every bench runs even when one misses a row
+GUIDE := benches/guide.toml
+GUIDE_RUNS := build/signoff/guide
+SIGNOFF_CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+guide: all
+	@status=0; \
+	for bench in pins code_settling; do \
+		signoff sim $(GUIDE) $$bench --corner $(SIGNOFF_CORNERS) --samples 0 -j 2 --out $(GUIDE_RUNS)/$$bench || status=1; \
+	done; \
+	for bench in power brownout startup stability; do \
+		signoff sim $(CONFIG) $$bench --corner $(SIGNOFF_CORNERS) --samples 0 -j 2 --out $(GUIDE_RUNS)/$$bench || status=1; \
+	done; \
+	exit $$status
 
 # datasheet figures: the response from the tuning and trim benches at tt, the rest from make curves
 plots: all
