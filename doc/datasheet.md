@@ -1,195 +1,321 @@
 # gmc_bpf datasheet
 
-gmc_bpf is a second-order Gm-C bandpass filter, tunable around 200 MHz, for IF channel selection
-in a SKY130 receiver. Its resonator is a gyrator-C of 21 copies of one Nauta inverter
-transconductor and a scaled copy, with two cap_mim_m3_1 capacitors a side. You set f0 with the
-vtune pin, whose voltage a regulator copies onto the inverters' supply rail, and Q with a 4-bit
-trim code that a second regulator turns into a small offset of the auxiliary rail of the
-negative-resistance inverters. The trim code is held by qtrim, a small block of sky130_fd_sc_hd
-logic on vccd. Outputs drive the next section's input directly, so two sections make the
-fourth-order filter.
+gmc_bpf is a second-order Gm-C bandpass filter that you tune around 200 MHz, for IF channel
+selection in a SKY130 receiver. Its resonator is a gyrator-C of 21 copies of one Nauta inverter
+transconductor and a scaled copy, with cap_mim_m3_1 capacitors on both nodes. The signal enters
+through an AC-coupled input coupler and leaves at node 1 of the resonator, which drives the next
+stage directly.
 
-The resonator core, the input coupler and the divider are drawn in Magic. Every transistor figure
-in this datasheet is simulated with their extracted netlists (capacitance only) and the other
-blocks as schematics, and a few
-come from the Python model of the filter, as each table says. None comes from silicon.
+You set f0 with the vtune pin. Op-amp A and a native source follower copy vtune onto rail_tune,
+the supply of the resonator inverters, and f0 follows their transconductance, which rises with
+that rail. You set Q with a 4-bit trim code. Q depends on the balance between the output
+conductance of the units and the negative conductance of the cross-coupled inverters (INV4 and
+INV5), which run on their own rail, rail_aux. A second regulator holds rail_aux = rail_tune
+(1 + delta), where the code selects a tap of a resistor ladder for delta and a current from a
+replica inverter on rail_tune makes part of delta follow the inverter overdrive over temperature.
+Q rises with the code. The code is held by qtrim, a small block of sky130_fd_sc_hd logic on vccd.
+
+The core is fully differential and symmetric, so noise on either rail reaches it as common mode,
+where the common-mode inverters reject it. A soft start holds op-amp A's reference at vss while
+vdd is low, so the rails rise only once the regulators have headroom.
+
+Every figure in this datasheet is simulated. None comes from silicon. Each names the run that made
+it and says whether it comes from the model, the schematic or an extracted layout. The drawn
+blocks are simulated from their extracted netlists and every other block as its schematic (see
+What is drawn).
 
 ## Pins
 
-| Pin | Direction | Range | Use |
+| Pin | Direction | Level or range | Drive or load | Impedance |
+|---|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | see Supplies | |
+| vss | ground | 0 V | one net for the whole IP | |
+| vtune | input | 1.2 to 1.8 V | a DC source of at most 100 ohm | 109 to 144 kohm to vss |
+| inp, inn | input | AC-coupled, any DC level | a differential source of 50 ohm a side | 128 to 136 fF differential at 200 MHz |
+| outp, outn | output | 0.74 to 0.83 V DC | the next section's input coupler and gm1 | 7.2 to 7.9 kohm differential at f0 |
+| rail_tune | output | vtune | the own core and the next section's input | see Rail impedance |
+| rail_aux | output | rail_tune (1 + delta), delta from about -3.9 % (code 0) to +0.3 % (code 15) | the own core and the next section's input | see Rail impedance |
+| sel15 to sel0 | input | vccd levels, exactly one high | qtrim's sel outputs through sky130_fd_sc_hd__buf_2 drivers | the gate of one nfet_01v8 (W 3 um, L 0.15 um) and its wiring |
+
+The impedances, the output level and the delta range come from the pin and code-settling benches
+of `make guide` (benches/pins.py and benches/code_settling.py) at tt, ss_cold, ss_hot and ff_hot,
+with vtune set for f0 = 200 MHz at code 8, no mismatch, the drawn blocks extracted and the others
+schematic.
+
+The vtune pin feeds a resistor divider, so it draws 11.6 to 13.0 uA (see Supplies). Every
+testbench drives it through 100 ohm, which drops about 1.3 mV. A larger source resistance only
+moves f0, which the trim retunes, but any noise on vtune reaches both rails. rail_tune follows the
+pin within 0.2 mV at the 200 MHz tuning at every corner.
+
+The inputs are the bottom plates of the coupling capacitors, so the driving stage needs no
+particular common mode. Every testbench drives them at 0 V DC from 50 ohm a side. The input
+impedance is almost purely capacitive. Its parallel conductance of 6.7 to 7.7 uS is small
+against the 160 to 170 uS of the capacitance at 200 MHz, and it can turn slightly negative off
+f0, because the gm1 gates see node 1 through their drain-gate capacitance.
+
+outp and outn are node 1 of the resonator, with no buffer. They sit at the trip point of the core
+inverters. Every figure of this IP is taken with the next section's input coupler and gm1 as
+their load, which is the same network as this section's own input, so the input impedance above
+is also the output load. Any capacitance that you add to node 1 lowers f0 and the gain, and only
+f0 can be retuned. A fourth-order mode of two sections on one vtune is planned and not yet built.
+
+rail_tune and rail_aux are brought out for the next section and for test. The regulators were
+verified with their own core, the next section's input (which the testbenches supply from these
+rails) and their own 0.2 mA bleed. Any other load is not verified.
+
+### Rail impedance
+
+The stability bench prints the worse impedance of each rail at 2 MHz over vtune of 1.17 and
+1.815 V, codes 0 and 15 and vccd at 0. In the run of `make guide` (`signoff sim
+signoff/gmc_bpf.toml stability --corner tt,ss_cold,ss_hot,ff_hot -j 2`):
+
+| Rail | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| rail_tune (ohm) | 8.3 | 16.8 | 16.4 | 4.7 |
+| rail_aux (ohm) | 11.4 | 16.6 | 22.9 | 7.7 |
+
+The design budget of 15 ohm is missed at ss_cold and ss_hot, and signoff/pending lists it. The
+inverters draw a current at the difference of two tones, so this impedance turns it into a rail
+ripple that adds to IM3. The im3 bench includes it.
+
+### qtrim
+
+| Pin | Direction | Level | Drive or load | Input capacitance |
+|---|---|---|---|---|
+| vccd | supply | 1.62 to 1.98 V | | |
+| clk | input | vccd levels, up to 50 MHz | | 3.9 fF |
+| rst_n | input | vccd levels, active low | the chip's power-on reset | 2.2 fF |
+| load | input | vccd levels | | 2.2 fF |
+| code[3:0] | input | vccd levels, 0 to 15 | | 2.2 fF each |
+| sel[15:0] | output | vccd levels, exactly one high | one sky130_fd_sc_hd__buf_2 select driver each | |
+
+The code is taken on a rising edge of clk while load is high. Holding rst_n low selects code 8
+at once. rst_n is released like the other inputs, which must change between 1 and 6 ns after a
+rising edge of clk, as the flow bench times them at the slow and fast Liberty corners with a 5 %
+derate. The input capacitances are those of the input buffers that the stock OpenROAD flow
+places (sky130_fd_sc_hd__clkbuf_8 on clk, sky130_fd_sc_hd__clkdlybuf4s15_1 on every other input)
+in the typical Liberty, from `make flow`.
+
+## Supplies
+
+The power bench trims the filter as the trim procedure below does, retunes vtune for 200 MHz at
+the corner, and averages each source's current over 1 us of a transient (`signoff sim
+signoff/gmc_bpf.toml power --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2`, run by
+`make guide`).
+
+| Corner | Kept code | vdd | vccd | vtune |
+|---|---|---|---|---|
+| tt (3.3 V, 27 C) | 7 | 2.72 mA | 0.13 nA | 12.5 uA |
+| ss_cold (3.0 V, -20 C) | 9 | 2.17 mA | 0.09 nA | 12.2 uA |
+| ss_hot (3.0 V, 85 C) | 9 | 3.06 mA | 0.09 nA | 11.6 uA |
+| ff_hot (3.6 V, 85 C) | 6 | 3.40 mA | 2.54 nA | 13.0 uA |
+
+The vdd current includes the next section's input coupler and gm1, which the testbench supplies
+from this section's rails. The vccd current is the leakage of the 16 select buffers alone, with
+no clock. qtrim's own cells are not in this testbench. The power row of the results table
+(gmc_bpf overview, Results) holds the total power at tt, which the specification binds.
+
+## Power-up and brown-out
+
+Apply vtune with or before vdd. The start-up bench holds vtune at 1.815 V from the first moment,
+and a vtune that rises after vdd was not simulated. vdd may ramp in 1 to 100 us. vccd may come up
+with vdd or later. While vccd is absent no select switch is on, and a high-value resistor holds
+the ladder's output at the tap of code 8. Hold rst_n low until vccd is up, so that qtrim comes out
+of reset at code 8.
+
+The soft start holds op-amp A's reference at vss until vdd passes its release threshold and then
+releases it through an RC filter of about 3 us. When vdd falls below a falling threshold about
+0.19 V lower, it holds the reference at vss again. The brownout bench runs the soft start alone on
+a slow supply triangle (`signoff sim signoff/gmc_bpf.toml brownout --corner
+tt,ss_cold,ss_hot,ff_hot`, schematic):
+
+| Corner | Release on a rising vdd | Hold on a falling vdd | Hysteresis |
 |---|---|---|---|
-| vdd | supply | 3.0 to 3.6 V | regulators, bias, soft start |
-| vss | ground | 0 V | |
-| vtune | input | 1.2 to 1.8 V | tuning voltage, copied onto rail_tune, at least 100 kohm to vss |
-| inp, inn | input | AC-coupled | differential input from the previous stage |
-| outp, outn | output | about rail_tune / 2 | node 1 of the resonator, drives the next section's input coupler |
-| rail_tune, rail_aux | output | | inverter rails, for the next section and for test |
-| sel15 to sel0 | input | vccd levels | one-hot tap select from qtrim |
+| tt | 2.596 V | 2.404 V | 0.192 V |
+| ss_cold | 2.549 V | 2.364 V | 0.185 V |
+| ss_hot | 2.697 V | 2.501 V | 0.197 V |
+| ff_hot | 2.704 V | 2.518 V | 0.186 V |
 
-| qtrim pin | Direction | Use |
-|---|---|---|
-| clk | input | the code is taken on a rising edge while load is high, up to 50 MHz |
-| rst_n | input | asynchronous, active low, from the chip's power-on reset; sets code 8 |
-| load | input | enables the register |
-| code[3:0] | input | trim code, 0 to 15 |
-| sel[15:0] | output | exactly one bit high for every register state, through sky130_fd_sc_hd__buf_2 drivers |
+A droop of vdd that stays above the falling threshold leaves the soft start released, and the
+regulators hold both rails. A droop below the falling threshold drops both rails to vss, and they
+restart through the soft start when vdd returns. The trim code stays in qtrim as long as vccd
+stays up, so you need not trim again.
 
-qtrim runs on vccd (1.62 to 1.98 V). Connect rst_n to the power-on reset, so that the ladder sees
-code 8 from the first moment vccd is up. With vccd absent no tap switch is on, and a high-value
-resistor holds the tap output at tap 8.
+The start-up bench ramps vdd with vtune at 1.815 V and code 15, and then droops vdd for 10 us with
+1 us edges, once to 2.85 V and once to 2.5 V (`signoff sim signoff/gmc_bpf.toml startup --corner
+tt,ss_cold,ss_hot,ff_hot`). The droop to 2.85 V stays above the falling threshold at every
+corner. The droop to 2.5 V passes it at ss_hot and ff_hot, where both rails fall to vss and
+restart, and stays above it at tt and ss_cold, where both rails hold within 0.47 %. The rows
+startup_settle, startup_peak, droop_shift and droop_recovery of the results table give the
+settling, the highest rail voltage, the move of the rails through the droop to 2.85 V and their
+recovery after the droop to 2.5 V at each corner.
 
 ## Tuning law
 
-f0 follows the inverters' transconductance, which rises with rail_tune above the sum of the two
-threshold voltages, so f0 rises monotonically with vtune. The regulator holds rail_tune within
-2 mV of vtune. To first order
-
-    f0 = (1 / 2 pi) sqrt(g_a g_b / (C1 C2))
-
-where g_a and g_b are the transconductances of OTA_a and OTA_b (8 units each) and C1 and C2 the
-total capacitance of node 1 and node 2 a side. The Python model (model/gmc_bpf_model.py) solves
-the nodal equations of the core with each transconductor's measured gm, excess phase and output
-conductance, and gives the lines of the figure.
+To first order f0 = g / (2 pi C), where g is the transconductance of one resonator inverter and C
+the total capacitance of a node on one side. g rises with rail_tune above the sum of the inverter
+thresholds, so f0 rises steadily with vtune, steepest at the cold corner, where the thresholds sit
+highest. The rows f0_tune_low and f0_tune_high of the results table give f0 at vtune 1.2 and
+1.8 V at every corner, at code 8. The trim code moves f0 by a few MHz, so you retune after every
+code load.
 
 ![Tuning law](figures/tuning_law.png)
 
-| Corner | f0 at 1.2 V | f0 at 1.5 V, transistors / model | f0 at 1.8 V | slope | vtune for 200 MHz at code 8 |
-|---|---|---|---|---|---|
-| tt (3.3 V, 27 C) | 88.5 MHz | 189.5 / 187.4 MHz | 288.3 MHz | 333 MHz/V | 1.532 V |
-| ss_cold (3.0 V, -20 C) | 24.5 MHz | 136.4 / 135.4 MHz | 255.5 MHz | 385 MHz/V | 1.657 V |
-| ss_hot (3.0 V, 85 C) | 79.4 MHz | 160.4 / 158.9 MHz | 233.4 MHz | 257 MHz/V | 1.661 V |
-| ff_hot (3.6 V, 85 C) | 143.9 MHz | 225.0 / 222.0 MHz | 307.9 MHz | 273 MHz/V | 1.407 V |
-
-The points and the table come from AC runs of the whole circuit with the extracted core (law
-bench of benches/curves.toml, `make curves`), the f0 at 1.5 V from the model bench of the sign-off
-run. The model's f0 lies 0.07 to 1.8 % below the extracted core at every corner and tuning point
-(model bench of the sign-off run, worst 1.35 to 1.78 % a corner), mainly because the schematic
-transistors carry diffusion resistance that the extraction leaves out. The model's lines are
-bilinear between block runs every 0.15 V of rail_tune, which shows as the bend at ss_cold below
-1.35 V.
+The points come from AC runs of the whole circuit at code 8 (law bench of benches/curves.toml,
+`make curves`), and the lines from the Python model (model/gmc_bpf_model.py), which solves the
+nodal equations of the core with each transconductor's gm, excess phase and output conductance
+taken from block runs at the same corner. The model's lines are bilinear between block runs every
+0.15 V of rail_tune, which shows as a bend at ss_cold below 1.35 V. Its agreement with the
+extracted core is the model_f0 row of the results table, and the model records hold the
+comparison at every tuning point.
 
 ## Q trim procedure
 
-Q depends on the balance of output conductance and negative conductance at the two resonator
-nodes, which process, temperature and mismatch move. The auxiliary rail sets that balance, with
-rail_aux = rail_tune (1 + delta). The trim code selects a ladder tap, and a current from a replica
-inverter on rail_tune adds about 30 % of delta, so delta follows the inverter overdrive over
-temperature. The steps are about 0.19 % of delta from code 4 to code 11 and grow to 0.39 % at
-code 0 and 0.42 % at code 15.
-Q rises with the code, by about 0.4 a code near the centre.
+Trim once per die at 27 C and 3.3 V, with a small input signal, so that you measure the
+small-signal response.
 
-Trim once per die at 27 C and 3.3 V:
+1. Hold rst_n low, which selects code 8, then release it and load code 0.
+2. Wait 10 us after the load (see Code-load settling).
+3. Tune f0 to 200 MHz with vtune.
+4. Measure Q as f0 over the -3 dB bandwidth.
+5. While Q is below 8, load the next code up, wait 10 us, retune f0 and measure Q again.
+6. Keep the code whose Q is nearer 8, of the last two. Load it if it is not loaded, wait 10 us and
+   retune f0 to 200 MHz.
 
-1. Release rst_n, which selects code 8, and load code 0.
-2. Tune f0 to 200 MHz with vtune.
-3. Measure Q from the -3 dB bandwidth, then load the next code up and retune f0. Repeat until Q
-   passes 8.
-4. Keep the code whose Q is nearest 8, and retune f0 to 200 MHz.
+Step up from code 0 and stop as soon as Q passes 8. Codes above the kept one can make the net node
+conductance negative, so that the core oscillates. Approached from code 0, each code adds a
+little negative conductance, so Q rises and the bandwidth narrows before any onset, and you stop
+short of it. After the trim, hold the code and retune only vtune over supply and temperature.
 
-Step up from code 0 and stop once Q passes 8. Codes well above the kept one can make the net node
-conductance negative, so that the core oscillates. Hold the code over supply and temperature, and
-retune only vtune.
+Two cases end the search without a code whose Q is near 8.
+
+- Q stays below 8 up to code 15. Keep code 15 if its Q is at least 6.5, which is the lower limit
+  of the specification. Otherwise the die lies outside the trim range and fails.
+- The core oscillates already at code 0 (a tone near f0 at the outputs with the input quiet), or
+  it passes the onset between a code with Q below 6.5 and the next. Every usable code is then past
+  the onset, and the die fails. If a code below the onset gives Q of at least 6.5, keep that code.
 
 ![Q against trim code](figures/trim_codes.png)
 
-At the trim condition with vtune held at 1.532 V, Q runs from 5.34 at code 0 to 16.4 at code 15,
-and codes 4 to 10 keep it inside 6.5 to 9.5 (codes bench, tt, extracted core). f0 falls by 4.0 MHz
-over the 16 codes, which is why you retune after each load. No code made the typical core
-oscillate, but the onset moves with process and mismatch.
+The figure comes from the codes bench (benches/curves.toml, `make curves`) at tt, with vtune held
+at the value that tunes code 8 to 200 MHz. Q rises slowly near the centre of the code range,
+where the ladder's steps are smallest, and faster toward code 15. Without mismatch no code
+oscillates at any of the four corners (code-settling bench, codes 0, 1, 7, 8, 14 and 15), but the
+onset moves with mismatch. The spread of the kept code over mismatch is recorded in the design
+notes (Trim range against mismatch).
 
-| Run | Kept codes | Source |
-|---|---|---|
-| four corners, 10 mismatch samples each | 4 to 10 | trim bench, sign-off run, extracted core |
-| tt, 100 mismatch samples | 5 to 11, 3 sigma of the required delta inside codes 5 to 10 | trim bench, `make mismatch`, extracted core |
-| tt, 250 model samples | 2 to 14, wider than the transistors because the model moves all 21 units with one mismatch draw | model, `make model-records` |
+### Code-load settling
+
+The code-settling bench (benches/code_settling.py) tunes f0 to 200 MHz at code 8 at the corner,
+holds vtune, and steps the code at the select drivers' inputs with 1 ns edges, through the
+sky130_fd_sc_hd__buf_2 drivers of benches/code_select.spice. It reports when rail_aux stays within
+0.1 % of its value at the new code, and when delta stays within the band that holds Q within 0.05
+of its value there (from the slope of Q between the new code and its neighbour). Run by
+`make guide` (`signoff sim benches/guide.toml code_settling --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0 -j 2`), no mismatch:
+
+| Corner | rail_aux within 0.1 %, one code | rail_aux within 0.1 %, 0 to 15 or back | Q within 0.05, one code | Q within 0.05, 0 to 15 or back |
+|---|---|---|---|---|
+| tt | 0.014 us | 0.143 us | 0.092 us | 0.489 us |
+| ss_cold | 0.015 us | 0.187 us | 0.100 us | 0.693 us |
+| ss_hot | 0.018 us | 0.187 us | 0.069 us | 0.556 us |
+| ff_hot | 0.009 us | 0.106 us | 0.032 us | 0.275 us |
+
+One code means a step from 7 to 8 or from 8 to 7. Wait 10 us after every code load, which is 14
+times the slowest case. Q takes longest after the step to code 15, because Q is highest there and
+a small change of delta moves it most.
+
+## What is drawn
+
+| Block | Layout | Simulated as | Size |
+|---|---|---|---|
+| gmc_resonator | Magic script layout/gmc_resonator.tcl, checked in signoff/gmc_resonator.toml | extracted | 212.1 x 83.8 um |
+| input_coupler | layout/input_coupler.tcl, signoff/input_coupler.toml | extracted | 63.7 x 122.4 um |
+| divider (two copies) | layout/divider.tcl, signoff/divider.toml | extracted | 97.9 x 136.6 um |
+| trim_ladder | layout/trim_ladder.tcl, signoff/trim_ladder.toml | extracted | 205.8 x 70.8 um |
+| qtrim | stock OpenROAD flow (flow/qtrim), flow bench | RTL in Icarus (system bench), kit buffers on the selects (other benches) | 60 x 60 um |
+| offset_generator, opamp, rail_driver, soft_start, bias | not drawn yet | schematic, with junction areas and estimated wire loads | |
+| gmc_bpf top level | not drawn yet | | |
+
+Each drawn block passes Magic's and KLayout's DRC and matches its schematic in Netgen in its own
+configuration. The sizes are those that each Magic script prints (`make layout`). The extraction
+is capacitance only, at nominal wiring capacitance at every corner, and drops the diffusion
+resistance that the schematic devices carry, which makes the extracted core about 1 % fast in f0.
+Because the top level is not drawn, the wiring between the blocks is not in any figure.
 
 ## Characteristics
 
-Conditions: f0 tuned to 200 MHz, trimmed at 27 C and 3.3 V, outputs loaded by the next section's
-input coupler and gm1, input driven from 50 ohm a side. Ranges are over the four sign-off corners
-(tt, ss_cold, ss_hot, ff_hot) unless a corner is named. "Sign-off run" is the run of
-signoff/gmc_bpf.toml reported in the gmc_bpf overview (Results), on the extracted core.
+The figures that the specification binds are in the results table of the gmc_bpf overview
+(README, Results), each with its limit, the bench that made it and what that bench simulates. It
+is generated from the sign-off runs of `make check`. The conditions of those runs are f0 tuned to
+200 MHz, the trim made at 27 C and 3.3 V with vtune alone retuned at the corner, the outputs
+loaded by the next section's input, and the inputs driven from 50 ohm a side.
 
-| Parameter | Value | Source |
+| Characteristic | Row of the results table | Bench |
 |---|---|---|
-| f0 at vtune 1.2 V and 1.8 V, code 8 | 24.5 to 143.8 MHz and 233.3 to 307.7 MHz | tuning bench, sign-off run |
-| Q after trim | 7.24 to 8.00 | trim bench, sign-off run |
-| Q after trim, 10 mismatch samples at every corner | 7.15 to 8.16 | trim bench, sign-off run |
-| Q after trim, model Monte Carlo at tt | 7.73 to 8.29, yield 100 % inside 6.5 to 9.5 | model, `make model-records` |
-| change of Q from 27 C to -20 C and to 85 C, vtune retuned | -0.34 and -0.28 at tt, -0.41 and -0.17 at ss, -0.12 and -0.68 at ff | trim bench, `make drift` |
-| gain at f0, pads to outputs | 10.36 to 11.35 dB | trim bench, sign-off run |
-| gain in the whole circuit, trim loaded through qtrim | 10.16 to 11.17 dB | system bench, sign-off run |
-| input noise at f0 | 21.9 to 26.7 nV/rtHz (24.0 at tt) | noise bench, .noise, sign-off run |
-| input noise at f0, model | 23.99 (noise bench 24.03) nV/rtHz at tt | model bench, sign-off run |
-| regulator share of output noise | 0.0006 % worst over 10 mismatch samples at tt | noise bench, .noise, sign-off run |
-| IM3, two 20 mV differential-peak tones at 200 and 202 MHz | -41.1 dBc at tt, -37.1 to -43.7 dBc over the corners | im3 bench, sign-off run |
-| IM3, same tones, model | -42.9 (im3 bench -41.1) dBc at tt | model bench, sign-off run |
-| phase margin of the tuning and auxiliary loops | at least 60.0 and 66.2 degrees | stability bench, sign-off run |
-| rail impedance at 2 MHz, worst over vtune and codes | 4.6 to 16.8 ohm (rail_tune), 7.7 to 23.0 ohm (rail_aux) | stability bench, sign-off run |
-| start-up settle time, both rails within 1 % | 7.8 to 15.4 us | startup bench, sign-off run |
-| highest rail voltage during start-up | 1.818 V | startup bench, sign-off run |
-| power at tt | 8.64 mW | power bench, transient, sign-off run |
-| area of the drawn core | 17,778 um2 | Magic layout, signoff/gmc_resonator.toml |
-| area of the input coupler and of one divider | 7,801 um2 and 13,384 um2 | Magic layouts, signoff/input_coupler.toml and signoff/divider.toml |
-| qtrim | 28 cells, 423 um2 of cells on a 60 x 60 um block | flow bench, sign-off run |
-| qtrim setup and hold slack, 20 ns clock, 5 % derate | setup 10.18 ns and hold 0.21 ns at the slow corner, setup 12.90 ns and hold 0.46 ns at the fast corner, no routing DRC or antenna violation | flow bench, sign-off run |
+| f0 at the ends of the tuning pin | f0_tune_low, f0_tune_high | tuning |
+| Q after trim, and over 10 mismatch samples | q_trimmed, q_trimmed_mismatch | trim |
+| gain at f0 | gain_f0 | trim |
+| gain with the trim loaded through qtrim | function_typical, function_corners | system |
+| input-referred noise at f0 | noise_input | noise |
+| regulator share of the output noise | noise_regulator_share | noise |
+| IM3 of two 20 mV tones at 200 and 202 MHz | im3_typical, im3_corners | im3 |
+| phase margin of the two regulator loops | pm_tune, pm_aux | stability |
+| start-up and supply droops | startup_settle, startup_peak, droop_shift, droop_recovery | startup |
+| soft start thresholds | release_threshold, brownout_hysteresis | brownout |
+| power at tt | power | power |
+| model against the extracted core | model_f0 | model |
+| trim logic | logic_bench, logic_reset, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate, flow_drc | logic, flow |
 
-The drift figures come from `make drift` on the same circuit before the last reordering of OTA_a
-and OTA_b in the layout (0.04 % of the extracted wiring). The stability bench covers vtune 1.17
-and 1.815 V, just past both ends of the pin, with codes 0 and 15 and with vccd at 0 (no tap switch
-on). The startup bench ramps vdd in 1, 10 and 100 us with vtune 1.815 V and code 15, and once in
-10 us with vccd held at 0.
-
-At ff_hot the gain at f0 is within 0.36 dB of its lower limit and the whole-circuit gain within
-0.16 dB, because the drawn wiring loads node 1. Gain, not Q, binds first at every corner: it
-reaches 10 dB at Q of 6.7 to 7.0. IM3 at ss_cold (-37.1 dBc) misses -40 dBc; the specification
-binds IM3 at tt only.
+The longer records are elsewhere. The model records hold IM3 against tone level and across the
+tuning range, the noise spectrum, Q after trim from -20 to 85 C and a Monte Carlo of Q after trim.
+The design notes hold the change of Q with temperature after the trim (Q drift after the 27 C
+trim), the kept codes over 100 mismatch samples (Trim range against mismatch) and the runs at the
+crossings of the ranges. signoff/pending lists every design target that is not met, and CI
+prints it.
 
 ## Curves
 
 ![Response at tt](figures/response_tt.png)
 
-The response at tt runs from the pads to the outputs at vtune 1.2 V and 1.8 V with code 8 and at
-the trimmed 200 MHz point (tuning and trim benches at tt, extracted core, `make plots`).
+The response runs from the pads to the outputs at vtune 1.2 V and 1.8 V with code 8 and at the
+trimmed 200 MHz point (tuning and trim benches at tt, `make plots`).
 
 ![Noise spectrum](figures/noise_spectrum.png)
 
-The output noise follows the filter's response and peaks at 86.8 nV/rtHz at f0 after trim at tt.
-Referred to the pads it falls slowly across the band, from 27.9 nV/rtHz at 150 MHz through 24.0 at
-200 MHz to 22.0 at 250 MHz. The core's transconductors give 99.9 % of the output noise at every
-point. The figure comes from .noise with per-device contributions on the whole circuit with the
-extracted core (spectrum bench, `make curves`).
+The output noise follows the filter's response. Referred to the pads it falls slowly across the
+band, and the core's transconductors give almost all of it (spectrum bench, .noise with per-device
+contributions, `make curves`).
 
 ![IM3 against tone level](figures/im3_tones.png)
 
-IM3 rises by 1.93 dB per dB of tone level, from -64.9 dBc at 5 mV to -30.0 dBc at 40 mV
-differential peak per tone, and is -41.1 dBc at the 20 mV of the specification (tones bench, tt,
-extracted core, `make curves`). Keep each tone at 20 mV or below where you need -40 dBc. The line
-is the model's third-order solution, which rises by exactly 2 dB per dB; its choice of fit range
-was made against the im3 bench, so it is a fit at 20 mV rather than a prediction.
+IM3 rises by about 2 dB per dB of tone level (tones bench, `make curves`). Keep each tone at or
+below the 20 mV differential peak of the specification where you need -40 dBc. The line is the
+model's third-order solution. Its fit range was chosen against the im3 bench, so it is a fit at
+20 mV rather than a prediction.
+
+The curves and the response were drawn with only the core extracted, before the input coupler,
+the divider and the trim ladder were drawn. Run `make curves` and `make plots` to draw them for the
+present netlists.
 
 ## Layout
 
 ![Layout of gmc_resonator](figures/gmc_resonator_layout.png)
 
 The core is four rows of units, OTA_a and OTA_b placed in pairs with dummies at the row ends, C1
-and C2 beside them, and one vss. It passes Magic's and KLayout's DRC and matches its schematic in
-Netgen (signoff/gmc_resonator.toml). Drawn wiring adds about 237 fF effective to node 1 a side,
-which the MIM sizes allow for.
+and C2 beside them, and one vss.
 
 ![Layout of input_coupler](figures/input_coupler_layout.png)
 ![Layout of divider](figures/divider_layout.png)
+![Layout of trim_ladder](figures/trim_ladder_layout.png)
 
-The input coupler holds its two MIM banks (four 25 x 25 um units a side, bottom plates on the
-pads) and its two bias resistors as mirror images about one axis, with the bias replica on the
-axis. Each pad carries 49.9 fF of bottom plate to vss, which loads node 1 of the section that
-drives it, and each gate output 6.3 fF of wiring. The divider is one row of six equal resistors
-with a shorted dummy at each end, beside its three MIM steps. Each leaf passes Magic's and
-KLayout's DRC and matches its schematic in Netgen in its own configuration.
+The input coupler holds its two MIM banks and its two bias resistors as mirror images about one
+axis, with the bias replica on the axis. The divider is one row of equal resistors with a dummy at
+each end, beside its three MIM steps. The trim ladder is two arrays of equal res_high_po segments
+in one orientation, each with a dummy at both ends, with the switches under their taps.
 
 ![Layout of qtrim](figures/qtrim_layout.png)
 
-qtrim is routed by the kit's stock OpenROAD flow (flow/qtrim, `make flow`) with the slow
-(ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners and a 5 % derate on cell and net delays.
-
-The layouts are drawn by `make layout-plot` and `make flow-plot` from the GDS of the last build.
+qtrim is routed by the kit's stock OpenROAD flow with the slow (ss_n40C_1v60) and fast
+(ff_n40C_1v95) Liberty corners and a 5 % derate on cell and net delays. The layout figures come
+from `make layout-plot` and `make flow-plot`.
