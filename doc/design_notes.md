@@ -153,8 +153,9 @@ steps:
    between Rtop and Rbot (about 1.6 % each) and rescale Cbot so that Ctop Rtop = Cbot Rbot still
    holds.
 
-On the final design (resized unit, Rcentre 5.4 um, extracted core) `make drift` gives -0.34 and
--0.28 at tt, -0.41 and -0.17 at ss and -0.12 and -0.68 at ff, at -20 and 85 C.
+With the resized unit and Rcentre at 5.4 um, before the ladder was drawn, `make drift` (extracted
+core) gave -0.34 and -0.28 at tt, -0.41 and -0.17 at ss and -0.12 and -0.68 at ff, at -20 and
+85 C.
 
 ## Trim range against mismatch
 
@@ -235,9 +236,10 @@ leaves little margin.
 
 ## Rail impedance at 2 MHz
 
-The stability bench gives rail_aux 22.8 ohm at 2 MHz at ss_hot and rail_tune 16.2 ohm at ss_cold,
-both at vtune 1.17 V, against the 15 ohm budget. The op-amp compensation cannot buy the missing
-loop gain. In stability bench runs at vtune 1.17 V and code 0 (schematic) with the Miller
+The stability bench (schematic) gave rail_aux 22.8 ohm at 2 MHz at ss_hot and rail_tune 16.2 ohm
+at ss_cold, both at vtune 1.17 V, against the 15 ohm budget. The figures of the present design are
+in the datasheet (Pins, Rail impedance). The op-amp compensation cannot buy the missing loop
+gain. In stability bench runs at vtune 1.17 V and code 0 (schematic) with the Miller
 capacitor changed in the op-amp schematic, a 24 x 24 um Miller
 capacitor brought rail_aux at ss_hot to 17.1 ohm but cut the tuning margin at ff_hot to 44.4
 degrees, and 23 x 23 um with a 30 um nulling resistor reached 15.6 ohm with the auxiliary margin
@@ -296,7 +298,8 @@ sit on node 1. A fifth gm1 element (nauta_ota_scaled, 0.45 of the unit, narrowes
 restores it, and C1 is cut to 1 x 6 um so that node 2 takes most of the MIM. Moving MIM from C1 to
 C2 raises K at a lower IM3 cost than a larger gm1, because it lowers the node 2 swing. In a block bench
 a full fifth unit loaded node 1 enough to need less C2 and gave only +0.36 dB. Noise decides how far K is
-raised, since the input noise at ff_hot must stay at or below 27 nV/rtHz.
+raised. The input noise at ff_hot already misses the 25 nV/rtHz design budget, and it must stay
+within the 27 nV/rtHz margin target, 10 % inside the specification's 30 nV/rtHz.
 
 ## IM3 target of -42 dBc at tt not reached
 
@@ -358,8 +361,10 @@ lengthened from 3.0 to 5.4 um, so that a typical die again keeps code 7 or 8. A 
 output in the offset generator (0.55 um) did not move the ff_hot drift at 85 C (-0.69) and made the
 ss_cold drift at -20 C worse (-0.49 against -0.41), so it stays at 0.62 um. The input coupler was
 grown from 40 to 50 um a side, which raised the gain at ff_hot and 85 C to 10.49 dB and cost
-0.4 dB of IM3 at tt (-40.64 dBc). These figures come from `signoff sim` runs of the trim and im3
-benches on the extracted core, one sample each.
+0.4 dB of IM3 at tt (-40.64 dBc in that run). These figures come from `signoff sim` runs of the
+trim and im3 benches on the extracted core, one sample each, before the layout's last reordering
+of OTA_a and OTA_b. The sign-off figure of IM3 at tt is the im3_typical row of the results table
+(gmc_bpf overview, Results).
 
 ## Crossings of the ranges
 
@@ -420,10 +425,9 @@ gives pm_tune -58.3 and pm_aux -69.0 degrees at tt, -67.4 and -76.4 at ss_cold, 
 at ff_hot (stability bench with the fault's patch applied; ss_hot was not run). A second slip, CC's bottom plate on x with RZ left hanging,
 gave 17.6 and 29.3 degrees at tt and was not kept.
 
-The INV1 fault puts MP1 of nauta_ota at L = 0.35 um. At tt with rail_tune 1.5 V and rail_aux
-1.474 V, INV1's gm rises from 0.201 to 0.452 mS and the unit's differential gm by 63 % (a one-off
-deck of the unit alone, not kept in the project). The drawn core keeps its own sizes, so the transistor benches see the slip only in
-the next section's gm1: f0 at tt moves from 88.47 to 89.16 MHz at vtune 1.2 V and from 288.21 to
+The INV1 fault puts MP1 of nauta_ota at L = 0.35 um, which more than doubles INV1's gm in the
+unit. The drawn core keeps its own sizes, so the transistor benches see the slip only in the next
+section's gm1: f0 at tt moves from 88.47 to 89.16 MHz at vtune 1.2 V and from 288.21 to
 291.55 MHz at 1.8 V (tuning bench, extracted core). The tuning rows cannot catch it, which is why
 the fault is aimed at the model's agreement with the extracted core.
 
@@ -440,16 +444,14 @@ element alone. With that change the same fault gives an f0 error of 88 % at tt (
 
 ## Model f0 low by 1.4 to 1.8 %
 
-The model's f0 lies 1.67 % (tt), 1.46 % (ss_cold), 1.35 % (ss_hot) and 1.78 % (ff_hot) below the
-extracted core at the trimmed point (model bench), and its Q 1.7 to 3.2 % low. The kit's xschem
-symbols give each device nrd and nrs of 0.29 / W squares of diffusion, and Magic's extraction
-gives none, so each unit in the extracted core has more gm than the schematic unit. At ff_hot with
-the rails at 1.5 and 1.47 V the unit's differential gm is 0.2478 mS as drawn in the schematic and
-0.2541 mS with nrd and nrs at zero, 2.5 % more (a one-off deck of the unit alone, not kept in
-the project). The model keeps the schematic
-unit, which is the block whose faults it must show, and the row is met with 0.2 % to spare at
-ff_hot. The difference also says that the extracted core leaves out about 1 % of f0 of diffusion
-resistance.
+The model's f0 lay 1.67 % (tt), 1.46 % (ss_cold), 1.35 % (ss_hot) and 1.78 % (ff_hot) below the
+extracted core in the sign-off run, each at vtune 1.8 V and code 8, where the error is largest
+(model bench, with every tuning point in the model records). Its Q was 1.7 to 3.2 % low. The
+kit's xschem symbols give each device nrd and nrs of 0.29 / W squares of diffusion, and Magic's
+extraction gives none, so each unit in the extracted core has more gm than the schematic unit. The model keeps the schematic unit, which is the block whose faults it must show, and the
+row was met with 0.2 % to spare at ff_hot. The difference also says that the extracted core
+leaves out about 1 % of f0 of diffusion resistance. The present figures are the model_f0 row of
+the results table (gmc_bpf overview, Results).
 
 ## Model IM3 far below the im3 bench
 
@@ -502,10 +504,9 @@ from the first stage's output. It turned off again as soon as that output rose p
 threshold below vdd, before the next inverter flipped, so the hysteresis was only 0.02 to 0.09 V.
 Its gate now comes from the hold node, two inverters later, so it turns off only after the
 release has ended, and with twelve equal units (eight below the detector node) the hysteresis is
-0.18 to 0.20 V. The thresholds per corner are in the datasheet. The start-up bench adds two
-droops after start-up: to 2.85 V for 10 us moves neither rail by more than 0.31 %, and after a
-droop to 2.5 V both rails are back within 1 % in at most 13.6 us (ss_hot), where the droop passes
-the falling threshold and the soft start runs again.
+0.18 to 0.20 V. The thresholds per corner are in the datasheet (Power-up and brown-out). The
+start-up bench adds two droops after start-up, to 2.85 V and to 2.5 V for 10 us, whose rows
+(droop_shift and droop_recovery) are in the results table.
 
 ## Flow derate read back short of 5 %
 
@@ -658,7 +659,7 @@ at 8 x 8 um with Cfeed cut from 13 to 12.5 um, to take off the 1 to 2 % that Cst
 code, the largest change is 2.1 % at the four corners.
 
 Two slips cost a run each. A via3 onto t[0]'s pad without the via2 below it left Cstring's top
-plate open, which LVS reported as an extra net. Scratch decks run by hand without `set
+plate open, which LVS reported as an extra net. Scratch decks run outside signoff without `set
 ngbehavior=hsa` gave a change of 2.96 % at 50 MHz where the ladder bench gave 6.83 % on the same
 netlist, while the DC ratios agreed to 1e-5, so AC scratch runs now use the start-up file of a
 sign-off run.
@@ -703,3 +704,32 @@ Ten mismatch samples at tt (`--samples 10`) kept codes 6 to 10 with Q from 7.80 
 from 11.17 to 11.61 dB. The stability bench at ss_hot (`signoff sim signoff/gmc_bpf.toml
 stability --corner ss_hot`) gives pm_aux_deg of 79.39 against 79.46 with the graded schematic
 ladder, and rail_aux 22.96 ohm at 2 MHz.
+
+## Datasheet runs
+
+### Operating point taken from a transient
+
+The first code-settling run at ss_cold read rail_tune 51 mV below vtune at code 7, and Q of 6.92
+at code 8 where the next run gave 7.32. After a reset at -20 C and 3.0 V, ngspice's gmin and source
+stepping both failed, and ngspice took the operating point from its fallback transient of 10 us,
+which it reports only as a note. That transient ends before the soft start's reference filter
+settles (ref_tune 1.076 V against 1.105 V on ref_pin). A second op from that state failed the same
+way. The user-guide benches now set that fallback transient to 200 us (`optran 1 1 1 100n 200u 0`),
+which settles the reference, and they fail when rail_tune lies more than 5 mV from vtune at the
+operating point. Any other bench that resets and then takes an operating point can meet the same
+fallback. The power bench's trim at the four corners did not (no transient operating point in its
+logs).
+
+### Settling judged against the record's own end
+
+The first settle-time measurement took the final value from the last 2 us of the record, so a slow
+drift that was still moving at the end counted as settled. Its unit test with a 5 us time
+constant passed where it should have failed. The final values now come from the operating point
+at the new code, and a record that ends outside the band fails.
+
+### Input conductance below zero
+
+The pin bench first converted the input impedance into a parallel R and C and refused a negative
+resistance. At tt the parallel conductance is negative from about 170 to 190 MHz, because the gm1
+gates see node 1 through their drain-gate capacitance. The bench now reports the conductance with
+its sign, next to the capacitance.
