@@ -86,8 +86,8 @@ binds at one corner, and the logic and flow rows, which time their own corners, 
 
 <!-- end of results table -->
 
-Every drawn block also passes Magic's and KLayout's DRC and matches its schematic in Netgen in
-its own configuration. Design targets that are not met stand in signoff/pending with their best
+The run of each drawn block's own configuration also holds Magic's and KLayout's DRC and the LVS
+match in Netgen, so its verdict covers them. Design targets that are not met stand in signoff/pending with their best
 figures, which CI prints, and the design notes record the attempts. The model records compare
 the model with the transistors over the longer sweeps.
 

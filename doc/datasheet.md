@@ -33,7 +33,7 @@ What is drawn).
 | vtune | input | 1.2 to 1.8 V | a DC source of at most 100 ohm | 109 to 144 kohm to vss |
 | inp, inn | input | AC-coupled, any DC level | a differential source of 50 ohm a side | 128 to 136 fF differential at 200 MHz |
 | outp, outn | output | 0.74 to 0.83 V DC | the next section's input coupler and gm1 | 7.2 to 7.9 kohm differential at f0 |
-| rail_tune | output | vtune | the own core and the next section's input | see Rail impedance |
+| rail_tune | output | equal to vtune | the own core and the next section's input | see Rail impedance |
 | rail_aux | output | rail_tune (1 + delta), delta from about -3.9 % (code 0) to +0.3 % (code 15) | the own core and the next section's input | see Rail impedance |
 | sel15 to sel0 | input | vccd levels, exactly one high | qtrim's sel outputs through sky130_fd_sc_hd__buf_2 drivers | the gate of one nfet_01v8 (W 3 um, L 0.15 um) and its wiring |
 
@@ -44,7 +44,7 @@ schematic.
 
 The vtune pin feeds a resistor divider, so it draws 11.6 to 13.0 uA (see Supplies). Every
 testbench drives it through 100 ohm, which drops about 1.3 mV. A larger source resistance only
-moves f0, which the trim retunes, but any noise on vtune reaches both rails. rail_tune follows the
+shifts the pin and so f0, which you retune, but any noise on vtune reaches both rails. rail_tune follows the
 pin within 0.2 mV at the 200 MHz tuning at every corner.
 
 The inputs are the bottom plates of the coupling capacitors, so the driving stage needs no
@@ -55,8 +55,8 @@ f0, because the gm1 gates see node 1 through their drain-gate capacitance.
 
 outp and outn are node 1 of the resonator, with no buffer. They sit at the trip point of the core
 inverters. Every figure of this IP is taken with the next section's input coupler and gm1 as
-their load, which is the same network as this section's own input, so the input impedance above
-is also the output load. Any capacitance that you add to node 1 lowers f0 and the gain, and only
+their load. That load is this section's own input network with its gm1 outputs on fixed MIM
+capacitors, so the input impedance above is close to the output load. Any capacitance that you add to node 1 lowers f0 and the gain, and only
 f0 can be retuned. A fourth-order mode of two sections on one vtune is planned and not yet built.
 
 rail_tune and rail_aux are brought out for the next section and for test. The regulators were
@@ -65,9 +65,9 @@ rails) and their own 0.2 mA bleed. Any other load is not verified.
 
 ### Rail impedance
 
-The stability bench prints the worse impedance of each rail at 2 MHz over vtune of 1.17 and
+The stability bench prints the highest impedance of each rail at 2 MHz over vtune of 1.17 and
 1.815 V, codes 0 and 15 and vccd at 0. In the run of `make guide` (`signoff sim
-signoff/gmc_bpf.toml stability --corner tt,ss_cold,ss_hot,ff_hot -j 2`):
+signoff/gmc_bpf.toml stability --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2`):
 
 | Rail | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -191,9 +191,9 @@ Two cases end the search without a code whose Q is near 8.
 
 - Q stays below 8 up to code 15. Keep code 15 if its Q is at least 6.5, which is the lower limit
   of the specification. Otherwise the die lies outside the trim range and fails.
-- The core oscillates already at code 0 (a tone near f0 at the outputs with the input quiet), or
-  it passes the onset between a code with Q below 6.5 and the next. Every usable code is then past
-  the onset, and the die fails. If a code below the onset gives Q of at least 6.5, keep that code.
+- The core oscillates before Q reaches 8, which shows as a tone near f0 at the outputs with the
+  input quiet, either already at code 0 or at the next code up. Keep the last code below the onset
+  if its Q is at least 6.5. Otherwise every usable code is past the onset, and the die fails.
 
 ![Q against trim code](figures/trim_codes.png)
 
@@ -237,8 +237,9 @@ a small change of delta moves it most.
 | offset_generator, opamp, rail_driver, soft_start, bias | not drawn yet | schematic, with junction areas and estimated wire loads | |
 | gmc_bpf top level | not drawn yet | | |
 
-Each drawn block passes Magic's and KLayout's DRC and matches its schematic in Netgen in its own
-configuration. The sizes are those that each Magic script prints (`make layout`). The extraction
+Each drawn block must pass Magic's and KLayout's DRC and match its schematic in Netgen in the
+sign-off run of its own configuration, whose verdict heads its table in the results of the gmc_bpf
+overview. The sizes are those that each Magic script prints (`make layout`). The extraction
 is capacitance only, at nominal wiring capacitance at every corner, and drops the diffusion
 resistance that the schematic devices carry, which makes the extracted core about 1 % fast in f0.
 Because the top level is not drawn, the wiring between the blocks is not in any figure.
@@ -246,7 +247,7 @@ Because the top level is not drawn, the wiring between the blocks is not in any 
 ## Characteristics
 
 The figures that the specification binds are in the results table of the gmc_bpf overview
-(README, Results), each with its limit, the bench that made it and what that bench simulates. It
+(Results), each with its limit, the bench that made it and what that bench simulates. It
 is generated from the sign-off runs of `make check`. The conditions of those runs are f0 tuned to
 200 MHz, the trim made at 27 C and 3.3 V with vtune alone retuned at the corner, the outputs
 loaded by the next section's input, and the inputs driven from 50 ohm a side.
@@ -266,6 +267,10 @@ loaded by the next section's input, and the inputs driven from 50 ohm a side.
 | power at tt | power | power |
 | model against the extracted core | model_f0 | model |
 | trim logic | logic_bench, logic_reset, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate, flow_drc | logic, flow |
+| core alone, f0 at rail_tune 1.2 and 1.8 V | core_f0_low, core_f0_high | core |
+| input coupler's division into the next gm1 | coupler_k_in | coupler |
+| divider tap ratios over mismatch | divider_ratio_hi, divider_ratio_lo | divider |
+| trim ladder ratio, span and flatness | ladder_ratio_code8, ladder_span_low, ladder_span_high, ladder_flatness | ladder |
 
 The longer records are elsewhere. The model records hold IM3 against tone level and across the
 tuning range, the noise spectrum, Q after trim from -20 to 85 C and a Monte Carlo of Q after trim.
