@@ -12,6 +12,9 @@ SPAN = 1e-6
 # source of each pin in the deck
 SOURCES = {"supply": "vsupply", "logic": "vlogic", "tune": "vtune"}
 
+# largest current a pin may hand back to its source, against the solver's residue
+RESIDUE = 1e-12
+
 
 def drawn_currents(averages):
     """Current that each pin draws from its source, from ngspice's branch currents.
@@ -27,7 +30,7 @@ def drawn_currents(averages):
         value = averages[pin]
         if not math.isfinite(value):
             raise ValueError(f"{pin}: the average current is not finite")
-        if value > 0:
+        if value > RESIDUE:
             raise ValueError(f"{pin}: the pin delivers {value * 1e6:.3f} uA into its source")
         drawn[pin] = -value
     return drawn
