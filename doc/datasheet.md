@@ -34,7 +34,7 @@ What is drawn).
 | inp, inn | input | AC-coupled, any DC level | a differential source of 50 ohm a side | 128 to 136 fF differential at 200 MHz |
 | outp, outn | output | 0.74 to 0.83 V DC | the next section's input coupler and gm1 | 7.2 to 7.9 kohm differential at f0 |
 | rail_tune | output | equal to vtune | the own core and the next section's input | see Rail impedance |
-| rail_aux | output | rail_tune (1 + delta), delta from about -3.9 % (code 0) to +0.3 % (code 15) | the own core and the next section's input | see Rail impedance |
+| rail_aux | output | rail_tune (1 + delta), delta -3.9 to -3.6 % at code 0 and -0.1 to +0.3 % at code 15 | the own core and the next section's input | see Rail impedance |
 | sel15 to sel0 | input | vccd levels, exactly one high | qtrim's sel outputs through sky130_fd_sc_hd__buf_2 drivers | the gate of one nfet_01v8 (W 3 um, L 0.15 um) and its wiring |
 
 The impedances, the output level and the delta range come from the pin and code-settling benches
