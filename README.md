@@ -125,7 +125,8 @@ drawn core (signoff/gmc_resonator.toml) and the whole filter (signoff/gmc_bpf.to
 
     make check
 
-`.ci/run` installs what the build uses and runs the same steps from a clean tree. While you work
+`make test` runs the unit tests alone and `make signoff` the sign-off runs alone. `.ci/run`
+installs what the build uses and runs the same steps from a clean tree. While you work
 on one bench, `signoff sim signoff/gmc_bpf.toml BENCH --corner tt` runs it at one corner. Longer
 runs stay outside CI, and their results go into the datasheet, the design notes and the model
 records, failures too:
