@@ -134,10 +134,10 @@ SIGNOFF_CORNERS := tt,ss_cold,ss_hot,ff_hot
 
 guide: all
 	@status=0; \
-	for bench in pins code_settling; do \
+	for bench in pins code_settling supplies; do \
 		signoff sim $(GUIDE) $$bench --corner $(SIGNOFF_CORNERS) --samples 0 -j 2 --out $(GUIDE_RUNS)/$$bench || status=1; \
 	done; \
-	for bench in power brownout startup stability; do \
+	for bench in brownout startup stability; do \
 		signoff sim $(CONFIG) $$bench --corner $(SIGNOFF_CORNERS) --samples 0 -j 2 --out $(GUIDE_RUNS)/$$bench || status=1; \
 	done; \
 	exit $$status

@@ -98,10 +98,11 @@ in the typical Liberty, from `make flow`.
 
 ## Supplies
 
-The power bench trims the filter as the trim procedure below does, retunes vtune for 200 MHz at
-the corner, and averages each source's current over 1 us of a transient (`signoff sim
-signoff/gmc_bpf.toml power --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2`, run by
-`make guide`).
+The power bench (benches/power.py) trims the filter as the trim procedure below does, retunes
+vtune for 200 MHz at the corner, and averages each source's current over 1 us of a transient.
+`make guide` runs it at the four corners as the supplies bench of benches/guide.toml (`signoff sim
+benches/guide.toml supplies --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2`), so that the
+power row is not judged where the specification does not bind it.
 
 | Corner | Kept code | vdd | vccd | vtune |
 |---|---|---|---|---|
