@@ -3,8 +3,7 @@
 import numpy as np
 
 import filter_bench
-from filter_bench import DECK_BODY, environment, log, report, run_bench
-from settled import SettledFilter
+from filter_bench import DECK_BODY, Filter, environment, log, report, run_bench
 
 
 STEP_AT = 2e-6
@@ -23,14 +22,14 @@ SELECT = "code_select code={code}"
 STEP_SELECT = "code_step before={code} after={code_after} at={step_at}"
 
 
-class StepFilter(SettledFilter):
+class StepFilter(Filter):
     """The analog top with its selects switched from code to code_after at step_at."""
 
     def __init__(self, folder):
         if DECK_BODY.count(SELECT) != 1:
             raise ValueError("the shared deck body no longer selects the code as expected")
         body = DECK_BODY.replace(SELECT, STEP_SELECT) + ".param code_after=8 step_at=1\n"
-        super().__init__(folder, "code_settling", body)
+        super().__init__(folder, "code_settling", body=body)
 
 
 def q_band(q_new, q_side, delta_new, delta_side):

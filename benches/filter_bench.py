@@ -578,6 +578,13 @@ F0_TOLERANCE = 0.1e6
 VTUNE_RANGE = (1.2, 1.8)
 CODES = range(16)
 SEARCH_COUNT = 24
+RAIL_CHECK = 5e-3
+FALLBACK = "Transient op started"
+
+# When gmin and source stepping both fail, ngspice takes the operating point from a transient of
+# 10 us, which leaves the soft start's reference filter short of its final value (rail_tune 51 mV
+# low at ss_cold, code 7). A transient of 200 us settles it.
+OPTRAN = "optran 1 1 1 100n 200u 0"
 REPEAT_Q_TOLERANCE = 0.01
 REPEAT_OFFSET_TOLERANCE = 1e-6
 
@@ -600,12 +607,14 @@ def log(message):
 class Filter:
     """The analog top in one ngspice session, so every step keeps one mismatch draw."""
 
-    def __init__(self, folder, name="filter", extra=""):
-        deck = write_deck(folder, f"{name}.sp", f"gmc_bpf {name} bench", DECK_BODY + extra)
+    def __init__(self, folder, name="filter", extra="", body=None):
+        body = DECK_BODY + extra if body is None else body
+        deck = write_deck(folder, f"{name}.sp", f"gmc_bpf {name} bench", body)
         self.session = Session(deck, folder / f"{name}.log")
         self.params = {}
         self.temp = None
         self.evaluations = 0
+        self.session.run(OPTRAN)
 
     def set(self, temp=None, **params):
         """Apply parameters, reload, and hold the trim temperature where asked."""
@@ -616,6 +625,16 @@ class Filter:
         if temp is not None:
             commands.append(f"option temp={temp}")
         self.session.run(*commands)
+        self.check_rails()
+
+    def check_rails(self):
+        """Solve the operating point and fail when rail_tune has not followed vtune."""
+        if FALLBACK in self.session.run("op"):
+            log("  operating point taken from a transient")
+        error = self.session.value("v(rail_tune) - v(vtune)")
+        if not abs(error) <= RAIL_CHECK:
+            raise SimulationError(f"rail_tune is {error * 1e3:.2f} mV from vtune at the operating point, "
+                                  "so the soft start has not settled")
 
     def response(self, coarse=False, sweep=None):
         """Resonance from a sweep around the target, or from a wide one while searching.

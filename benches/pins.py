@@ -2,8 +2,7 @@
 
 import numpy as np
 
-from filter_bench import DECK_BODY, environment, log, report, run_bench
-from settled import SettledFilter
+from filter_bench import DECK_BODY, Filter, environment, log, report, run_bench
 
 
 SOURCE_OHM = 50.0
@@ -48,7 +47,7 @@ def at(freq, values, target):
 
 def main():
     _, _, folder = environment()
-    filter_ = SettledFilter(folder, "pins", DECK_BODY + OUTPUT_PROBE)
+    filter_ = Filter(folder, "pins", OUTPUT_PROBE)
     try:
         # tune to 200 MHz at code 8, then read the DC levels
         filter_.set(code=8, out_ac=0, in_ac=1)
