@@ -49,7 +49,19 @@ def main():
         if float(vtune) == top:
             gate = max(gate, rails[5])
         label = f"{vtune.replace('.', 'p')}_{'off' if code == '-1' else 'c' + code}"
+        # a rail that has not followed vtune means the operating point is not a settled loop (a
+        # transient operating point stopped inside an oscillation, say): no margin is left there
+        error = rails[1] - float(vtune)
+        settled = abs(error) <= filter_bench.RAIL_CHECK
         for loop in ("tune", "aux"):
+            if not settled:
+                print(f"  {loop} loop at vtune {vtune} V, code {code}: rail_tune is {error * 1e3:.2f} mV "
+                      "from vtune, so the loop has not settled; its margin counts as 0 deg "
+                      "and its 2 MHz impedance is left out",
+                      file=sys.stderr)
+                print(f"pm_{loop}_{label}_deg = 0.00")
+                worst[loop] = min(worst[loop], (0.0, label))
+                continue
             margin, crossover, z_rail, low_gain = condition(folder, vtune, code, loop)
             print(f"  {loop} loop at vtune {vtune} V, code {code}: gain {low_gain:.1f} dB at the "
                   f"lowest frequency, PM {margin:.1f} deg at {crossover / 1e6:.2f} MHz, "

@@ -10,6 +10,11 @@ xcode sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
 + sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vccd 0 code_select code={code}
 
 .control
+* A transient operating point, where the plain one fails, runs 2 us and no longer: the post counts
+* any condition whose rail_tune has not settled to vtune as having no margin, so a short run can
+* only fail a condition, never pass one.
+optran 1 1 1 100n 2u 0
+
 * keep the corner's logic supply
 op
 let vccd_corner = v(vccd)

@@ -75,7 +75,9 @@ def test_tuning_fails_on_a_missing_record(tmp_path, monkeypatch):
 def stability_records(folder, poles):
     freq = np.logspace(3, 9, 121)
     for index, (vtune, code) in enumerate([(v, c) for v in ("1.2", "1.8") for c in ("0", "15", "-1")]):
-        np.savetxt(folder / f"stability_{vtune}_{code}_op.txt", [[0, 1.5, 0, 1.47, 0, 2.3 + index * 0.01, 0, 2.2]])
+        rail_tune = float(vtune) - 0.001
+        np.savetxt(folder / f"stability_{vtune}_{code}_op.txt",
+                   [[0, rail_tune, 0, 0.98 * rail_tune, 0, 2.3 + index * 0.01, 0, 2.2]])
         for loop in ("tune", "aux"):
             v_amp, v_drive, i_return, _ = tian_runs(freq, a0=1000.0, pole=1e4, r_out=1e3,
                                                    r_load=1e3, c_load=1 / (2 * np.pi * 1e3 * poles[loop][index]))
@@ -104,6 +106,22 @@ def test_stability_takes_the_worst_condition_in_either_order(tmp_path, monkeypat
     assert found["pm_tune_deg"] < found["pm_tune_1p8_off_deg" if order == 1 else "pm_tune_1p2_c0_deg"]
     assert found["z_tune_2mhz_ohm"] == pytest.approx(14.0)
     assert found["gate_tune_v"] == pytest.approx(2.35)
+
+
+def test_stability_gives_no_margin_where_the_rail_has_not_settled(tmp_path, monkeypatch, capsys):
+    stability_records(tmp_path, {"tune": [2e7] * 6, "aux": [2e7] * 6})
+    # rail_tune 20 mV short of vtune at code off, as a transient operating point inside an
+    # oscillation leaves it; that condition's AC records are not read
+    np.savetxt(tmp_path / "stability_1.2_-1_op.txt", [[0, 1.18, 0, 1.15, 0, 2.3, 0, 2.2]])
+    for loop in ("tune", "aux"):
+        (tmp_path / f"stability_1.2_-1_{loop}_v.txt").write_text("not a record\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stability.main()
+    found = figures(capsys)
+    assert found["pm_tune_deg"] == 0.0
+    assert found["pm_aux_deg"] == 0.0
+    assert found["pm_tune_1p2_off_deg"] == 0.0
+    assert found["pm_tune_1p2_c0_deg"] > 0.0
 
 
 def test_stability_fails_on_a_missing_run(tmp_path, monkeypatch):
