@@ -1,7 +1,7 @@
 trim_ladder alone, tap ratio at codes 0, 8 and 15
 .include code_select.spice
 
-.param code=8 gate_v=2.4 inject_i=0.32u
+.param code=8 gate_v=2.4 inject_i=0.08u
 
 * rail_aux from a native follower on the corner's supply, as the auxiliary regulator drives it;
 * the control block sets the gate so that the rail lands on 1.5 V

@@ -5,7 +5,7 @@ set top_units 39
 set bottom_units 20
 set coarse_w 2.85
 set coarse_l 7.6
-set centre_l 5.7
+set centre_l 2.4
 
 # step string, segments a step from code 0 to code 15, and the shunt
 set segment_w 1.41

@@ -58,7 +58,7 @@ C {lab_pin.sym} 480 -150 0 0 {name=l51 sig_type=std_logic lab=vss}
 T {100 kohm defines tap with no switch on and pulls a selected tap by well under one step} 560 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -700 -300 0 0 {name=Rcentre
 W=2.85
-L=5.7
+L=2.4
 model=res_high_po
 spiceprefix=X
 mult=1}
