@@ -126,10 +126,20 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2000 310 0 0 {name=l433 sig_type=std_logic lab=b7}
-C {lab_pin.sym} 2000 370 0 0 {name=l434 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 370 0 0 {name=l434 sig_type=std_logic lab=b8}
 C {lab_pin.sym} 1980 340 0 0 {name=l435 sig_type=std_logic lab=vss}
 T {detector divider, bottom} 2040 380 0 0 0.2 0.2 {}
-T {Twelve equal units, eight below det, put the rising trip near 2.6 V at tt. MPY shorts RDT1 once released, which lowers the falling trip by about 0.2 V} 2400 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2360 340 0 0 {name=RDB9
+W=0.35
+L=50
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2360 310 0 0 {name=l436 sig_type=std_logic lab=b8}
+C {lab_pin.sym} 2360 370 0 0 {name=l437 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2340 340 0 0 {name=l438 sig_type=std_logic lab=vss}
+T {detector divider, bottom} 2400 380 0 0 0.2 0.2 {}
+T {Thirteen equal units, nine below det, put the rising trip near 2.5 V at tt and below 2.9 V at fs, 85 C with low R. MPY shorts RDT1 once released, which lowers the falling trip by about 0.2 V} 2400 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 580 0 0 {name=MN1
 W=1
 L=2
