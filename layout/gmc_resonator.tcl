@@ -24,7 +24,7 @@ set gm1_scale 0.45
 # MIM units a side (square, side from 2 to 30 um)
 set c1_side 2
 set c1_units 1
-set c2_side 7.2
+set c2_side 7.05
 set c2_units 2
 
 # rail straps, channel buses, port lines, the centre lane and its node spines

@@ -37,11 +37,12 @@ xgm2 out_p out_n out_p out_n rail_tune rail_aux vss nauta_ota
 xc1p1 out_p vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 xc1n1 out_n vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* C2, 2 x 7.2 um a side, sized with the extracted wiring for f0 near 233 MHz at vtune 1.8 V and
-* ss_hot; node 2 keeps the larger MIM to lower its swing and raise the gain by sqrt(C2 / C1)
-xc2p1 node2_p vss sky130_fd_pr__cap_mim_m3_1 W=7.2 L=7.2
-xc2p2 node2_p vss sky130_fd_pr__cap_mim_m3_1 W=7.2 L=7.2
-xc2n1 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=7.2 L=7.2
-xc2n2 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=7.2 L=7.2
+* C2, 2 x 7.05 um a side, sized with the extracted wiring and the next section's coupler for f0
+* above 230 MHz at vtune 1.8 V and ss_hot; node 2 keeps the larger MIM to lower its swing and
+* raise the gain by sqrt(C2 / C1)
+xc2p1 node2_p vss sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xc2p2 node2_p vss sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xc2n1 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xc2n2 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
 
 .ends gmc_resonator
