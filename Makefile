@@ -90,7 +90,7 @@ drift: all
 crossings: all
 	@status=0; \
 	signoff sim $(CROSSINGS) tuning stability startup trim --samples 0 -j 3 --out build/signoff/crossings \
-		--corner ff_cold,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives || status=1; \
+		--corner ff_cold,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives,fs_hot_high_passives || status=1; \
 	signoff sim $(CROSSINGS) tuning trim im3 stability startup --samples 0 -j 3 --out build/signoff/crossings_skew \
 		--corner sf_cold,sf_hot,fs_cold,fs_hot,sf_typical,fs_typical || status=1; \
 	exit $$status

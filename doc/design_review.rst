@@ -317,3 +317,54 @@ parts they cover is built yet, so each row names the run that will cover it.
      - Stagger by capacitance only with at least 12 % MIM on node 1 and both sections new, or a
        synchronous pair of the signed-off core, chosen by the model. Not built yet.
      - model records and the tuning bench of the fourth-order mode, once built
+
+Offset generator steered by the trip point
+------------------------------------------
+
+The process skews left the gain at fs, 85 C below 10 dB, so a new law for the auxiliary offset
+was proposed: a term that the replica's trip point against half of rail_tune steers, whose
+temperature slope takes the sign of the skew. A reviewer with no part in the proposal simulated
+its pairs alone in small decks and worked the rest by calculation. The rows below are what was
+found, with the fix as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The tail of the replica-steered pair had its gate at the trip point, like the pair itself,
+       so it sat in triode and carried about half the replica current. Its gain fell with heat
+       while the replica current rose by 59 %, and the gain at fs, 85 C stayed near 9.4 dB.
+     - high
+     - The tail is a PMOS copy of one replica PMOS into a diode of four weak-inversion NMOS units,
+       mirrored three to two, so it keeps 0.14 to 0.38 V of headroom at vtune 1.2 to 1.8 V. The
+       law was refitted to block runs of the built circuit at five processes, three temperatures
+       and the skew crossings.
+     - trim bench at the four corners and six skews, drift run
+   * - The resistor-defined pair could not be both flat and inside a 1.5 uA cap, and it had not
+       been simulated.
+     - medium
+     - The second pair is not degenerated. Its tail comes from a resistor branch on rail_tune, so
+       it stays within 2 % from -20 to 85 C while the replica tail moves by -19 and +25 %, and the
+       fit uses that difference. Both pairs see the same inputs and saturate together, so the
+       output can never exceed the difference of the two tails.
+     - block runs of the generator (design notes), trim bench
+   * - A term that sinks at fs and ff could lift rail_aux past 1.90 V at vtune 1.8 V and code 15.
+     - medium
+     - At 85 C, 1.8 V and high R the generator raises rail_aux by at most 37 mV (fs) and 14 mV
+       (ff) against the ratio alone, from block runs with R_x at its corner. The start-up bench
+       gives at most 1.854 V at the skews.
+     - startup bench at the skews and at fs, 85 C with high R and C
+   * - The fit held R_x at one value, although it moves by +14 % and -15 % between the R corners
+       and by +3 % and -2 % over temperature.
+     - low
+     - The fit takes R_x from a ladder unit simulated at each corner and temperature.
+     - block runs of the generator
+   * - The trip point's mismatch is 5.3 mV sigma, which a large term turns into drift.
+     - low
+     - The tails stay near 1 uA, the law's scale. Over 20 samples at tt the generator's offset at
+       27 C has a sigma of 3.5 mV and its change to 85 C 1.0 mV.
+     - trim bench with 10 samples at the four corners
