@@ -431,6 +431,22 @@ section's gm1: f0 at tt moves from 88.47 to 89.16 MHz at vtune 1.2 V and from 28
 291.55 MHz at 1.8 V (tuning bench, extracted core). The tuning rows cannot catch it, which is why
 the fault is aimed at the model's agreement with the extracted core.
 
+### Miller fault at ss_cold with vccd at 0
+
+After the soft start's redesign, the Miller fault's stability run at ss_cold stopped with no
+value: at vtune 1.17 V and vccd at 0 the operating point failed gmin and source stepping, and
+ngspice took it from its fallback transient. The uncompensated loops oscillate in that transient,
+so it ended inside a swing (rail_tune 1.147 V against 1.17 V, a second try 0.735 V), and the loop
+gain about that point was below 1 at 1 kHz. Each of those fallbacks took about 2.5 minutes, which
+held the fault stage of CI near 18 minutes. A nodeset of the rails found the true DC point in 11
+seconds, but ngspice evaluates a nodeset's expression once, so it cannot follow vtune through the
+bench's loop. The bench now keeps the fallback transient to 2 us, skips the loop runs of any
+condition whose rail_tune lies more than 5 mV from vtune, and the post counts that condition as
+having no margin. The product's own runs take their operating point without the fallback at every
+corner. With the fault applied, ss_cold now gives pm_tune -67.7 and pm_aux -75.4 degrees, with 0
+at the unsettled condition, in 2.6 minutes (`signoff sim signoff/gmc_bpf.toml stability --corner
+ss_cold` on a patched copy).
+
 ## Model that handed back the core's own admittance
 
 The first model bench measured the admittance matrix of the loaded extracted core (gate, node 1
