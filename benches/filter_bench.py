@@ -499,6 +499,31 @@ def solve_rising(function, low, high, target, tolerance, max_count):
     raise SearchError(f"no input within {tolerance:g} of {target:g} after {max_count} evaluations")
 
 
+def solve_secant(function, start, slope, target, tolerance, max_count, bounds):
+    """Input at which a rising function reaches target, by secant steps from a start and a slope.
+
+    Returns (input, value, count). Fails when a step leaves bounds, the slope is
+    not positive, or max_count evaluations do not reach the tolerance.
+    """
+    point = start
+    value = function(point) - target
+    count = 1
+    while abs(value) > tolerance:
+        if count >= max_count:
+            raise SearchError(f"no input within {tolerance:g} of {target:g} after {max_count} evaluations")
+        if not slope > 0:
+            raise SearchError(f"the slope {slope:g} does not rise")
+        step = point - value / slope
+        if not bounds[0] <= step <= bounds[1]:
+            raise SearchError(f"a step to {step:g} leaves {bounds[0]:g} to {bounds[1]:g}")
+        next_value = function(step) - target
+        count += 1
+        if step != point:
+            slope = (next_value - value) / (step - point)
+        point, value = step, next_value
+    return point, value + target, count
+
+
 def nearest_code(inverse_q, codes, target_q):
     """Code whose Q is nearest target_q, for 1/Q falling with the code.
 
@@ -578,6 +603,9 @@ F0_TOLERANCE = 0.1e6
 VTUNE_RANGE = (1.2, 1.8)
 CODES = range(16)
 SEARCH_COUNT = 24
+# f0 over vtune near 200 MHz, the first secant step's slope (about 380 MHz/V at tt)
+F0_SLOPE = 400e6
+SECANT_COUNT = 6
 RAIL_CHECK = 5e-3
 FALLBACK = "Transient op started"
 
@@ -614,6 +642,7 @@ class Filter:
         self.params = {}
         self.temp = None
         self.evaluations = 0
+        self.slope = F0_SLOPE
         self.session.run(OPTRAN)
 
     def set(self, temp=None, **params):
@@ -658,6 +687,35 @@ class Filter:
         return self.session.value("v(rail_aux) / v(rail_tune) - 1")
 
     def tune(self, near=None):
+        """vtune for f0 at the target: secant steps from a known point, else a bracketed search."""
+        if near is not None:
+            found = {}
+
+            def fine_f0(vtune):
+                self.set_vtune(vtune)
+                found[vtune] = self.response()
+                return found[vtune]["f0"]
+
+            try:
+                vtune, _, _ = solve_secant(fine_f0, near, self.slope, TARGET_F0, F0_TOLERANCE,
+                                           SECANT_COUNT, VTUNE_RANGE)
+                self.slope = self.secant_slope(found)
+                return vtune, found[vtune]
+            except (SearchError, ValueError) as error:
+                log(f"secant from {near:.4f} V gave up: {error}")
+        return self.bracketed_tune(near)
+
+    @staticmethod
+    def secant_slope(found):
+        """Slope of f0 over vtune from the last two points of a secant search."""
+        points = list(found.items())[-2:]
+        if len(points) < 2:
+            return F0_SLOPE
+        (v0, r0), (v1, r1) = points
+        slope = (r1["f0"] - r0["f0"]) / (v1 - v0) if v1 != v0 else 0.0
+        return slope if slope > 0 else F0_SLOPE
+
+    def bracketed_tune(self, near=None):
         """vtune for f0 at the target, first within 80 mV of a known point."""
         def f0(vtune):
             self.set_vtune(vtune)
@@ -691,13 +749,18 @@ def trim(filter_, corner_vdd):
     # find code and vtune at the trim condition
     log(f"trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V")
     filter_.set(temp=TRIM_TEMP, vdd=TRIM_VDD, code=8)
-    vtune, _ = filter_.tune()
+    first = filter_.tune()
+    vtune = first[0]
     tuned = {}
     deltas = {}
 
     def inverse_q(code):
-        filter_.set(temp=TRIM_TEMP, code=code)
-        tuned[code] = filter_.tune(near=vtune)
+        # the first tune already stands at code 8, so the search starts from it
+        if code == 8 and not tuned:
+            tuned[code] = first
+        else:
+            filter_.set(temp=TRIM_TEMP, code=code)
+            tuned[code] = filter_.tune(near=vtune)
         q = tuned[code][1]["q"]
         if not math.isfinite(q) or q == 0:
             raise SearchError(f"code {code} gives no finite Q ({q})")

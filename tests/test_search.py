@@ -26,6 +26,28 @@ def test_solve_rising_stops_at_its_count():
         filter_bench.solve_rising(lambda x: x ** 9, 0.0, 2.0, 1.0, 1e-12, 5)
 
 
+def test_solve_secant_finds_known_root_from_a_near_point():
+    point, value, count = filter_bench.solve_secant(f0_of_vtune, 1.52, 120.0, 200.0, 0.01, 6, (1.2, 1.8))
+    assert point == pytest.approx(1.5, abs=1e-4)
+    assert value == pytest.approx(200.0, abs=0.01)
+    assert count <= 4
+
+
+def test_solve_secant_takes_one_evaluation_at_the_root():
+    calls = []
+    point, _, count = filter_bench.solve_secant(lambda x: calls.append(x) or f0_of_vtune(x), 1.5, 150.0,
+                                                200.0, 0.01, 6, (1.2, 1.8))
+    assert (point, count, calls) == (1.5, 1, [1.5])
+
+
+@pytest.mark.parametrize("start, slope, count", [(1.79, 1.0, 6), (1.5, -150.0, 6), (1.2, 150.0, 1)])
+def test_solve_secant_gives_up(start, slope, count):
+    # a step out of range, a falling slope, and a count spent before the tolerance
+    with pytest.raises(filter_bench.SearchError):
+        filter_bench.solve_secant(f0_of_vtune, start, slope, 190.0 if start == 1.5 else 200.0, 1e-9, count,
+                                  (1.2, 1.8))
+
+
 def inverse_q(code):
     return 0.2 - 0.01 * code
 
