@@ -332,6 +332,21 @@ the d_cosim link with the path filled in. With no real falling edge on rst_n, Ic
 trim register unknown, so the system bench pulses rst_n once after vccd is up, as a power-on
 reset does.
 
+## Trim time per run
+
+Each trim took about 2 CPU minutes at tt, and the sign-off run holds some 75 of them (the trim,
+noise, power, system and model benches at five corners, and 50 mismatch samples). An operating
+point takes about 1.8 s on this circuit, because plain Newton and dynamic gmin stepping fail and
+true gmin stepping completes, and every ac run solves its own. The search tuned code 8 twice, once
+to find the start and again as the first code of the bisection, and bracketed every retune by
+80 mV on both sides with two coarse sweeps before its steps. The code search now starts from the
+first tune, and a retune from a known point takes secant steps on the fine sweep, whose last
+point is the answer, falling back to the bracketed search when a step leaves the range or six
+points do not reach 0.1 MHz. At tt the trim went from 26 ac runs and 120 s to 14 runs and 60 s,
+with the same code, Q and gain, and ss_cold and ff_hot gave the same figures as before
+(`signoff sim signoff/gmc_bpf.toml trim --corner tt,ss_cold,ff_hot --samples 0`, schematic
+offset generator).
+
 ## Core wiring load ten times the estimate
 
 The first drawn core (two rows of 13 slots, 215 x 75 um) extracted with 290 fF of wiring on each
