@@ -194,6 +194,27 @@ rows below are what they found.
      - Severity
      - Fix
      - Covered by
+   * - Process skew was not run. At fs, 85 C, 3.0 V with low R and C the gain after trim was
+       9.50 dB and Q fell by 1.19 from its 27 C trim, and at fs, 27 C, 3.3 V IM3 was -39.2 dBc.
+       The trim and the offset generator had been shaped where both device types move together,
+       while the unit's trip point moves with their ratio.
+     - high
+     - The crossing runs hold six skew corners. The offset generator is steered by the replica's
+       trip point (see the section below) and the ladder is recentred. At fs, 85 C the trim bench
+       now gives 10.29 dB with Q 7.39 (a change of -0.47 from the trim) and the system bench
+       10.08 dB, so that skew is a sign-off corner with rows of its own for both gains.
+     - make crossings; the fs_hot corner of the whole filter's sign-off, rows gain_f0_fs_hot and
+       function_fs_hot
+   * - f0 at vtune 1.8 V at ss_hot (233.3 MHz against 220) rested on parts that no run saw: the
+       next section's coupler puts its MIM bottom plate on node 1 (40 to 50 fF a side, about
+       1.7 % of f0), the extraction takes the wiring at nominal capacitance at every corner, and
+       it drops the diffusion resistance that the schematic devices carry (about 1 % of f0).
+     - medium
+     - The coupler is drawn, and its extracted netlist loads node 1 in the filter and in the next
+       section's load. C2 went from 7.2 to 7.05 um a side, and the design holds f0 at 1.8 V to
+       230 MHz at ss_hot so that the wiring corner and the diffusion resistance stay inside the
+       margin. The tuning bench gives 230.3 MHz at ss_hot.
+     - tuning bench at ss_hot (f0_tune_high), core bench
    * - The core bench held rail_aux at the code 8 ratio measured at tt at all four corners and
        never checked that either rail reached its target, so a wrong rail would have shifted
        core_f0_high unseen.
