@@ -275,12 +275,4 @@ C {lab_pin.sym} 2220 130 2 0 {name=l156 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2180 100 0 0 {name=l157 sig_type=std_logic lab=load}
 C {lab_pin.sym} 2220 100 2 0 {name=l158 sig_type=std_logic lab=rail_tune}
 T {output mirror, drives the ladder's inject node at 0.4 to 0.65 V} 2240 140 0 0 0.2 0.2 {}
-C {capa.sym} 2700 340 0 0 {name=Cwire_out
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2700 310 0 0 {name=l159 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2700 370 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {estimated wire load, run to the ladder} 2740 380 0 0 0.2 0.2 {}
 T {The two pairs steer their tails by the replica's trip point against half of rail_tune. The tracking tail follows the replica current and the resistor tail does not, so the output's change with temperature takes the sign of the process skew} 0 -80 0 0 0.25 0.25 {}
