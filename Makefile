@@ -7,7 +7,7 @@ CELLS := nauta_ota nauta_ota_scaled input_coupler opamp rail_driver divider soft
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/gmc_bpf.toml
 # every sign-off configuration: the drawn leaves and the core first, the whole filter last
-CONFIGS := input_coupler divider trim_ladder gmc_resonator gmc_bpf
+CONFIGS := input_coupler divider trim_ladder offset_generator gmc_resonator gmc_bpf
 CROSSINGS := benches/crossings.toml
 FLOW_CONFIG := flow/qtrim/config.mk
 FLOW_RESULTS := build/flow/results/sky130hd/qtrim/base
@@ -31,7 +31,7 @@ logic: build/qtrim.vvp
 
 # drawn blocks, each rebuilt from scratch on every run from layout/NAME.tcl, with Magic's
 # output in build/layout/NAME.log
-LAYOUTS := gmc_resonator input_coupler divider trim_ladder
+LAYOUTS := gmc_resonator input_coupler divider trim_ladder offset_generator
 
 layout:
 	rm -rf build/layout
@@ -45,7 +45,7 @@ layout:
 	done
 
 # layout figures for the datasheet, the leaves at a smaller width
-LEAF_PLOTS := input_coupler divider trim_ladder
+LEAF_PLOTS := input_coupler divider trim_ladder offset_generator
 
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/gmc_resonator.gds -rd png=doc/figures/gmc_resonator_layout.png
@@ -105,6 +105,8 @@ leaf-crossings: all
 		--out build/signoff/leaf_crossings/divider
 	signoff sim benches/trim_ladder_crossings.toml ladder --corner $(LEAF_SKEWS) --samples 0 -j 2 \
 		--out build/signoff/leaf_crossings/trim_ladder
+	signoff sim benches/offset_generator_crossings.toml generator --corner $(LEAF_SKEWS) --samples 0 -j 2 \
+		--out build/signoff/leaf_crossings/offset_generator
 
 # trim of 100 mismatch samples at tt, outside CI
 mismatch: all
