@@ -9,9 +9,9 @@ and symmetric, the follower gates are RC-filtered and both rails are decoupled w
 capacitors, so regulator noise reaches the core as common mode, where the common-mode inverters
 reject it. A 4-bit trim register (qtrim, on the 1.8 V logic supply) selects the ladder tap.
 
-The resonator core (gmc_resonator), the input coupler, the divider and the trim ladder are drawn
-in Magic, and every bench simulates their extracted netlists. The other analog blocks are
-simulated as schematics. The gmc_bpf datasheet is the user guide: pins, supplies, power-up, the
+The resonator core (gmc_resonator), the input coupler, the divider, the trim ladder and the offset
+generator are drawn in Magic, and every bench simulates their extracted netlists. The other analog
+blocks are simulated as schematics. The gmc_bpf datasheet is the user guide: pins, supplies, power-up, the
 tuning law, the trim procedure, what is drawn and the curves.
 
 ```
@@ -120,8 +120,9 @@ Magic script:
     make
 
 Run the unit tests of the measurement code and then every sign-off run at all four corners: the
-drawn leaves (signoff/input_coupler.toml, signoff/divider.toml and signoff/trim_ladder.toml), the
-drawn core (signoff/gmc_resonator.toml) and the whole filter (signoff/gmc_bpf.toml):
+drawn leaves (signoff/input_coupler.toml, signoff/divider.toml, signoff/trim_ladder.toml and
+signoff/offset_generator.toml), the drawn core (signoff/gmc_resonator.toml) and the whole filter
+(signoff/gmc_bpf.toml):
 
     make check
 
@@ -135,7 +136,7 @@ records, failures too:
 |---|---|
 | `make drift` | the trim bench at tt, ss_cold and ff_hot, each at -20, 27 and 85 C |
 | `make crossings` | the filter's benches at the crossings of the ranges (benches/crossings.toml) |
-| `make leaf-crossings` | each drawn leaf's own bench (coupler, divider and ladder) at the process skews sf and fs, from benches/input_coupler_crossings.toml, benches/divider_crossings.toml and benches/trim_ladder_crossings.toml |
+| `make leaf-crossings` | each drawn leaf's own bench (coupler, divider, ladder and generator) at the process skews sf and fs, from benches/input_coupler_crossings.toml, benches/divider_crossings.toml, benches/trim_ladder_crossings.toml and benches/offset_generator_crossings.toml |
 | `make mismatch` | the trim bench with 100 mismatch samples at tt |
 | `make guide` | the datasheet's pin, code-settling, power, brownout, startup and stability runs at the four corners, each into its own folder under build/signoff/guide |
 | `make curves` | the datasheet's curves (benches/curves.toml): the tuning law at the four corners, Q against the trim code, the noise spectrum and IM3 against tone level at tt, each into its own folder under build/signoff/curves |
@@ -171,6 +172,7 @@ processes). The core bench and the eight benches of gmc_bpf from tuning to syste
 | coupler | input_coupler | 3 |
 | divider | divider | 2 |
 | ladder | trim_ladder | 5 |
+| generator | offset_generator | 2 |
 | core | gmc_resonator | 9 |
 | tuning | gmc_bpf | 13 |
 | trim | gmc_bpf | 70 |

@@ -234,8 +234,9 @@ a small change of delta moves it most.
 | input_coupler | layout/input_coupler.tcl, signoff/input_coupler.toml | extracted | 63.7 x 122.4 um |
 | divider (two copies) | layout/divider.tcl, signoff/divider.toml | extracted | 97.9 x 136.6 um |
 | trim_ladder | layout/trim_ladder.tcl, signoff/trim_ladder.toml | extracted | 205.8 x 70.8 um |
+| offset_generator | layout/offset_generator.tcl, signoff/offset_generator.toml | extracted | 64.2 x 33.8 um |
 | qtrim | stock OpenROAD flow (flow/qtrim), flow bench | RTL in Icarus (system bench), kit buffers on the selects (other benches) | 60 x 60 um |
-| offset_generator, opamp, rail_driver, soft_start, bias | not drawn yet | schematic, with junction areas and estimated wire loads | |
+| opamp, rail_driver, soft_start, bias | not drawn yet | schematic, with junction areas and estimated wire loads | |
 | gmc_bpf top level | not drawn yet | | |
 
 Each drawn block must pass Magic's and KLayout's DRC and match its schematic in Netgen in the
@@ -314,11 +315,15 @@ and C2 beside them, and one vss.
 ![Layout of input_coupler](figures/input_coupler_layout.png)
 ![Layout of divider](figures/divider_layout.png)
 ![Layout of trim_ladder](figures/trim_ladder_layout.png)
+![Layout of offset_generator](figures/offset_generator_layout.png)
 
 The input coupler holds its two MIM banks and its two bias resistors as mirror images about one
 axis, with the bias replica on the axis. The divider is one row of equal resistors with a dummy at
 each end, beside its three MIM steps. The trim ladder is two arrays of equal res_high_po segments
-in one orientation, each with a dummy at both ends, with the switches under their taps.
+in one orientation, each with a dummy at both ends, with the switches under their taps. In the
+offset generator both pairs share one common-centroid row, the tail mirrors and the output
+mirror are interdigitated with dummies, the replica PMOS sit beside their copy, and the half-rail
+string and the resistor branch are two arrays of equal segments under the transistors.
 
 ![Layout of qtrim](figures/qtrim_layout.png)
 
