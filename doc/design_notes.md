@@ -838,3 +838,83 @@ The pin bench first converted the input impedance into a parallel R and C and re
 resistance. At tt the parallel conductance is negative from about 170 to 190 MHz, because the gm1
 gates see node 1 through their drain-gate capacitance. The bench now reports the conductance with
 its sign, next to the capacitance.
+
+## Offset generator drawn
+
+layout/offset_generator.tcl draws the generator from the kit's device generators, one
+single-finger device a placement, with the guard rings of neighbouring devices overlapping so that
+each row shares one ring. The two pairs share one NMOS row of eleven devices and two end dummies,
+in the order MRA MRB MPA MPB MRB, a centre dummy, then MRA MPB MPA MRA MRB. Each pair has its
+centroid on the centre dummy. The tail row below holds the tracking mirror (MND MNT MND MNT MND) and
+the resistor mirror (MNB MNB MNS MNB MNB), each interdigitated about its own centre, with dummies at
+both ends and between the two. The output mirror (MLD MLO) and the replica PMOS (MPR MPR MPC MPR) are
+two PMOS rows with a dummy at each end, and MNR stands in its own ring beside the pair row. The
+half-rail string (RH) and the resistor branch (RB) are two arrays of equal 0.35 x 50 um segments
+turned along x under the transistors, each with a dummy row at both ends, sharing one ring edge.
+Every dummy has all its terminals on its well's rail, so LVS drops it. The estimated wire load
+Cwire_out is gone from the schematic. No device size changed.
+
+The block is 64.2 x 33.8 um (2,164 um2) with 109 fF of wiring in all (`signoff run
+signoff/offset_generator.toml`, SIGNOFF PASS with zero DRC errors in both decks and an LVS match).
+out carries 13.5 fF of wiring, against the 10 fF estimate: 3.9 fF to load, 3.6 fF to vss, 1.8 fF to
+pbias, 1.5 fF to rail_tune and the rest to the other inner nets.
+
+The generator bench (benches/generator.sp) holds rail_tune at 1.5 V from a native follower and out
+at 0.5 V, near the inject level at the trim centre, and reads the current into out. In the ladder
+bench at tt one microampere into inject lowers delta by 2.5 % at code 0 and 2.6 % at code 15
+(`signoff sim signoff/trim_ladder.toml ladder --corner tt --at inject_i=-0.22u,0.08u,0.38u`). So
+generator_out allows -0.50 to 0.70 uA, where codes 0 and 15 still reach the ends of the required
+delta range, and generator_out_mismatch allows 0.08 +/- 0.19 uA at tt over 10 samples.
+
+| Figure, extracted generator | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| current into out (uA) | 0.087 | -0.226 | 0.084 | 0.004 | -0.50 to 0.70 |
+| current into out, 10 samples at tt (uA) | -0.017 to 0.170 | | | | -0.11 to 0.27 |
+| current from rail_tune (uA) | 17.3 | 12.0 | 15.0 | 23.8 | |
+| trip point less half of rail_tune (mV) | 2.1 | -46.6 | 6.8 | 52.2 | |
+
+The schematic gives the same currents within 0.004 uA (`--schematic`). Over the 10 samples the
+current has a sigma of 0.063 uA, so 3 sigma just fills the +/-0.19 uA window. The trim absorbs this
+spread at 27 C, and the row guards the code range that the ladder leaves for it.
+
+`make leaf-crossings` ran the bench at the six skews (benches/offset_generator_crossings.toml, one
+sample):
+
+| Figure | sf_cold | sf_hot | sf_typical | fs_cold | fs_hot | fs_typical |
+|---|---|---|---|---|---|---|
+| current into out (uA) | -0.434 | -0.010 | -0.308 | 0.192 | -0.101 | -0.034 |
+| trip point less half of rail_tune (mV) | -109.9 | -57.9 | -87.7 | 65.7 | 117.6 | 87.9 |
+
+Every skew meets generator_out. sf at -20 C comes closest, 0.066 uA above the low limit, because the
+slow PMOS pulls the trip point furthest below half of rail_tune there.
+
+With the extracted generator in signoff/gmc_bpf.toml the trim bench keeps the kept code at every
+corner tried and moves Q by at most 0.03 (`signoff sim signoff/gmc_bpf.toml trim --corner CORNER
+--samples 0`, fs_hot from benches/crossings.toml). The schematic figures come from the same bench
+run from a scratch copy of the configuration without the generator's layout key (tt from the run
+before the drawing).
+
+| Corner | code | Q | gain (dB) | Q change from the 27 C trim | schematic: code, Q, gain, Q change |
+|---|---|---|---|---|---|
+| tt | 7 | 7.882 | 11.06 | 0.00 | 7, 7.88, 11.06 dB |
+| ss_hot | 8 | 8.053 | 11.26 | -0.08 | 8, 8.052, 11.26 dB, -0.10 |
+| fs_hot | 6 | 7.415 | 10.32 | -0.47 | 6, 7.392, 10.29 dB, -0.47 |
+
+The core's own configuration, which now also simulates the extracted generator, passes with
+core_f0_high of 227.7 MHz at ss_hot (`signoff run signoff/gmc_resonator.toml`).
+
+### Failures on the way
+
+1. The first extraction left both PMOS wells off rail_tune, so LVS found four PMOS bodies on two
+   stray wells. The metal1 tie of each row started at the ring's centre line, 0.025 um past the end
+   of the metal that the generator draws on the left ring. The tie now starts at the row centre.
+2. The first DRC run found metal1 gaps under 0.14 um where the two resistor arrays share a ring
+   edge, because each generated ring-end metal stops short of the corner, and where the strap tie
+   started just above a dummy's tie. Metal1 now runs along both ring ends over both arrays, and the
+   tie starts at the bottom of the arrays.
+3. The first bench printed -0.087 uA at tt, because ngspice counts a source's current positive into
+   its positive terminal, which is the current that the generator drives into out. The sign was
+   turned.
+4. `make layout LAYOUTS=trim_ladder` empties build/layout before it draws, so it removed the
+   generator's GDS, and the next generator run failed on all ten samples with a missing layout.
+   Rebuild every block with `make layout`.
