@@ -4,7 +4,7 @@
 set replica {w 0.5 l 1}
 set pair {w 1.3 l 2}
 set tail {w 1 l 2}
-set mirror {w 1 l 2}
+set load {w 1 l 2}
 set res_width 0.35
 set res_length 50
 
@@ -274,9 +274,9 @@ reach b_trip $mnr_x
 reach c_vss [source_x $mnr_shape $mnr_x]
 
 # place the output mirror and the replica PMOS rows, gates down into channel B
-set load_shape [mos_shape p [dict get $tail w] [dict get $tail l] bottom]
+set load_shape [mos_shape p [dict get $load w] [dict get $load l] bottom]
 set load_y [expr {$pmos_base + [dict get $load_shape hy]}]
-lassign [place_row load p $tail bottom $load_row $row_left $load_y] load_shape load_x
+lassign [place_row load p $load bottom $load_row $row_left $load_y] load_shape load_x
 set replica_shape [mos_shape p [dict get $replica w] [dict get $replica l] bottom]
 set replica_left [expr {$row_left + [llength $load_row] * 2 * [dict get $load_shape hx] + $row_gap}]
 set replica_y [expr {$pmos_base + [dict get $replica_shape hy]}]
