@@ -137,7 +137,7 @@ curves: all
 # corners, outside CI, each bench in its own folder; every bench runs even when one misses a row
 GUIDE := benches/guide.toml
 GUIDE_RUNS := build/signoff/guide
-SIGNOFF_CORNERS := tt,ss_cold,ss_hot,ff_hot
+SIGNOFF_CORNERS := tt,ss_cold,ss_hot,ff_hot,fs_hot
 
 guide: all
 	@status=0; \

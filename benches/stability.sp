@@ -2,6 +2,10 @@ gmc_bpf regulator stability
 .include regulator_probe.spice
 .include fixture.spice
 
+* 10 Gohm from every node to ground lets the operating point converge with vccd at 0, where the
+* select lines float; at tt it moves no margin by more than 0.1 degree
+.option rshunt=1e10
+
 Vsupply vdd 0 {vdd}
 Vlogic vccd 0 {vccd}
 Vtune vtune_source 0 {vtune_v}

@@ -455,12 +455,16 @@ so it ended inside a swing (rail_tune 1.147 V against 1.17 V, a second try 0.735
 gain about that point was below 1 at 1 kHz. Each of those fallbacks took about 2.5 minutes, which
 held the fault stage of CI near 18 minutes. A nodeset of the rails found the true DC point in 11
 seconds, but ngspice evaluates a nodeset's expression once, so it cannot follow vtune through the
-bench's loop. The bench now keeps the fallback transient to 2 us, skips the loop runs of any
+bench's loop. The same fallback then struck the product itself at ss_cold with low R and C, where
+a 2 us transient left rail_tune at 0.813 V. With vccd at 0 the select lines float, and a shunt of
+10 Gohm from every node to ground (`.option rshunt=1e10`) lets gmin stepping converge there and in
+the fault's case, while it moves no margin at tt by more than 0.1 degree and no rail impedance at
+all. The bench keeps the fallback transient to 2 us as a guard, skips the loop runs of any
 condition whose rail_tune lies more than 5 mV from vtune, and the post counts that condition as
-having no margin. The product's own runs take their operating point without the fallback at every
-corner. With the fault applied, ss_cold now gives pm_tune -67.7 and pm_aux -75.4 degrees, with 0
-at the unsettled condition, in 2.6 minutes (`signoff sim signoff/gmc_bpf.toml stability --corner
-ss_cold` on a patched copy).
+having no margin. With the fault applied, ss_cold gives pm_tune -67.7 and pm_aux -75.5 degrees at
+the true operating point in 3.1 minutes, and the product at ss_cold with low R and C 58.1 and
+70.2 degrees (`signoff sim signoff/gmc_bpf.toml stability --corner ss_cold` on a patched copy,
+and `signoff sim benches/crossings.toml stability --corner ss_cold_low_passives`).
 
 ## Model that handed back the core's own admittance
 
