@@ -538,10 +538,30 @@ The first hysteresis switch (MPY, shorting the top unit of the detector divider)
 from the first stage's output. It turned off again as soon as that output rose past one PMOS
 threshold below vdd, before the next inverter flipped, so the hysteresis was only 0.02 to 0.09 V.
 Its gate now comes from the hold node, two inverters later, so it turns off only after the
-release has ended, and with twelve equal units (eight below the detector node) the hysteresis is
-0.18 to 0.20 V. The thresholds per corner are in the datasheet (Power-up and brown-out). The
-start-up bench adds two droops after start-up, to 2.85 V and to 2.5 V for 10 us, whose rows
-(droop_shift and droop_recovery) are in the results table.
+release has ended, and with twelve equal units (eight below the detector node) the hysteresis was
+0.18 to 0.20 V. At fs, 85 C with low R the rising trip then sat above 2.9 V, the release row's
+limit, so a ninth unit went below the detector node (thirteen in all). The thresholds per corner
+are in the datasheet (Power-up and brown-out). At the five sign-off corners the release lies at
+2.44 to 2.81 V and the hysteresis at 0.15 to 0.17 V (brownout bench, schematic soft start).
+
+The start-up bench adds two droops after start-up, to 2.85 V and to 2.5 V for 10 us, with vtune
+at 1.815 V and code 15. The first must move neither rail by more than 1 % (droop_shift), and after
+the second both rails must be back within 1 % inside the settle limit of 20 us (droop_recovery,
+counted from the supply's return, 0 when the rails never left the band). From `signoff sim
+signoff/gmc_bpf.toml startup --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --samples 0` (the run of
+`make guide`, drawn blocks extracted, the soft start and regulators schematic):
+
+| Corner | Settle after power-up (us) | Rail peak (V) | Droop to 2.85 V, largest move (%) | Droop to 2.5 V, recovery (us) |
+|---|---|---|---|---|
+| tt | 10.6 | 1.817 | 0.17 | 0 |
+| ss_cold | 13.2 | 1.819 | 0.05 | 0 |
+| ss_hot | 14.1 | 1.816 | 0.06 | 0 |
+| ff_hot | 8.3 | 1.831 | 0.31 | 0 |
+| fs_hot | 13.8 | 1.840 | 0.07 | 8.5 |
+
+At fs_hot the 2.5 V droop passes below the falling threshold (2.65 V there), so the soft start
+holds the reference at vss during the droop, and the rails are back within 1 % 8.5 us after the
+supply returns.
 
 ## Flow derate read back short of 5 %
 
