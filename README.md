@@ -4,7 +4,8 @@ gmc_bpf is a 200 MHz second-order Gm-C bandpass filter for IF channel selection 
 receiver. Its resonator is a gyrator-C of Nauta inverter transconductors. You tune f0 with the
 vtune pin, whose voltage a regulator copies onto the inverter rail. Q is set by a second regulator,
 which holds an auxiliary rail just below the tuning rail by an offset that a trim ladder sets and
-a replica-inverter current makes follow the inverters' overdrive. The core is fully differential
+an offset generator, steered by a replica inverter's trip point, makes follow the inverters over
+temperature and process skew. The core is fully differential
 and symmetric, the follower gates are RC-filtered and both rails are decoupled with MIM
 capacitors, so regulator noise reaches the core as common mode, where the common-mode inverters
 reject it. A 4-bit trim register (qtrim, on the 1.8 V logic supply) selects the ladder tap.
@@ -119,10 +120,12 @@ Magic script:
 
     make
 
-Run the unit tests of the measurement code and then every sign-off run at all four corners: the
+Run the unit tests of the measurement code and then every sign-off run: the
 drawn leaves (signoff/input_coupler.toml, signoff/divider.toml, signoff/trim_ladder.toml and
 signoff/offset_generator.toml), the drawn core (signoff/gmc_resonator.toml) and the whole filter
-(signoff/gmc_bpf.toml):
+(signoff/gmc_bpf.toml). Each runs at the four corners of the specification (tt, ss_cold, ss_hot and
+ff_hot), and the whole filter also at fs_hot (fs, 85 C, 3.0 V, low R and C), the process skew where
+its gain keeps the least margin:
 
     make check
 
