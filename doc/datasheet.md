@@ -11,8 +11,9 @@ the supply of the resonator inverters, and f0 follows their transconductance, wh
 that rail. You set Q with a 4-bit trim code. Q depends on the balance between the output
 conductance of the units and the negative conductance of the cross-coupled inverters (INV4 and
 INV5), which run on their own rail, rail_aux. A second regulator holds rail_aux = rail_tune
-(1 + delta), where the code selects a tap of a resistor ladder for delta and a current from a
-replica inverter on rail_tune makes part of delta follow the inverter overdrive over temperature.
+(1 + delta), where the code selects a tap of a resistor ladder for delta and a current from the
+offset generator, steered by the trip point of a replica inverter on rail_tune, makes part of delta
+follow the inverters over temperature and process skew.
 Q rises with the code. The code is held by qtrim, a small block of sky130_fd_sc_hd logic on vccd.
 
 The core is fully differential and symmetric, so noise on either rail reaches it as common mode,
@@ -30,27 +31,29 @@ What is drawn).
 |---|---|---|---|---|
 | vdd | supply | 3.0 to 3.6 V | see Supplies | |
 | vss | ground | 0 V | one net for the whole IP | |
-| vtune | input | 1.2 to 1.8 V | a DC source of at most 100 ohm | 109 to 144 kohm to vss |
-| inp, inn | input | AC-coupled, any DC level | a differential source of 50 ohm a side | 128 to 136 fF differential at 200 MHz |
-| outp, outn | output | 0.74 to 0.83 V DC | the next section's input coupler and gm1 | 7.2 to 7.9 kohm differential at f0 |
+| vtune | input | 1.2 to 1.8 V | a DC source of at most 100 ohm | 108 to 144 kohm to vss |
+| inp, inn | input | AC-coupled, any DC level | a differential source of 50 ohm a side | 130 to 138 fF differential at 200 MHz |
+| outp, outn | output | 0.74 to 0.84 V DC | the next section's input coupler and gm1 | 7.3 to 8.3 kohm differential at f0 |
 | rail_tune | output | equal to vtune | the own core and the next section's input | see Rail impedance |
-| rail_aux | output | rail_tune (1 + delta), delta -3.9 to -3.6 % at code 0 and -0.1 to +0.3 % at code 15 | the own core and the next section's input | see Rail impedance |
+| rail_aux | output | rail_tune (1 + delta), delta -3.7 to -3.2 % at code 0 and +0.1 to +0.7 % at code 15 | the own core and the next section's input | see Rail impedance |
 | sel15 to sel0 | input | vccd levels, exactly one high | qtrim's sel outputs through sky130_fd_sc_hd__buf_2 drivers | the gate of one nfet_01v8 (W 3 um, L 0.15 um) and its wiring |
 
 The impedances, the output level and the delta range come from the pin and code-settling benches
-of `make guide` (benches/pins.py and benches/code_settling.py) at tt, ss_cold, ss_hot and ff_hot,
-with vtune set for f0 = 200 MHz at code 8, no mismatch, the drawn blocks extracted and the others
-schematic.
+of `make guide` (benches/pins.py and benches/code_settling.py, `signoff sim benches/guide.toml
+pins --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --samples 0 -j 2 --out build/signoff/guide/pins` and
+the same for code_settling) at the five sign-off corners (tt, ss_cold, ss_hot, ff_hot and fs_hot,
+which is fs at 85 C and 3.0 V with low R and C), with vtune set for f0 = 200 MHz at code 8, no
+mismatch, the drawn blocks extracted and the others schematic.
 
-The vtune pin feeds a resistor divider, so it draws 11.6 to 13.0 uA (see Supplies). Every
-testbench drives it through 100 ohm, which drops about 1.3 mV. A larger source resistance only
-shifts the pin and so f0, which you retune, but any noise on vtune reaches both rails. rail_tune follows the
-pin within 0.2 mV at the 200 MHz tuning at every corner.
+The vtune pin feeds a resistor divider, so it draws 11.6 to 13.8 uA (see Supplies). Every
+testbench drives it through 100 ohm, which drops 1.2 to 1.4 mV. A larger source resistance only
+shifts the pin and so f0, which you retune, but any noise on vtune reaches both rails. rail_tune
+follows the pin within 0.13 mV at the 200 MHz tuning at every corner.
 
 The inputs are the bottom plates of the coupling capacitors, so the driving stage needs no
 particular common mode. Every testbench drives them at 0 V DC from 50 ohm a side. The input
-impedance is almost purely capacitive. Its parallel conductance of 6.7 to 7.7 uS is small
-against the 160 to 170 uS of the capacitance at 200 MHz, and it can turn slightly negative off
+impedance is almost purely capacitive. Its parallel conductance of 6.8 to 8.0 uS is small
+against the 164 to 173 uS of the capacitance at 200 MHz, and it can turn slightly negative off
 f0, because the gm1 gates see node 1 through their drain-gate capacitance.
 
 outp and outn are node 1 of the resonator, with no buffer. They sit at the trip point of the core
@@ -67,12 +70,13 @@ rails) and their own 0.2 mA bleed. Any other load is not verified.
 
 The stability bench prints the highest impedance of each rail at 2 MHz over vtune of 1.17 and
 1.815 V, codes 0 and 15 and vccd at 0. In the run of `make guide` (`signoff sim
-signoff/gmc_bpf.toml stability --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2`):
+signoff/gmc_bpf.toml stability --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --samples 0 -j 2 --out
+build/signoff/guide/stability`, drawn blocks extracted, regulators schematic):
 
-| Rail | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| rail_tune (ohm) | 8.3 | 16.8 | 16.4 | 4.7 |
-| rail_aux (ohm) | 11.4 | 16.6 | 22.9 | 7.7 |
+| Rail | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| rail_tune (ohm) | 8.2 | 16.3 | 16.2 | 4.6 | 6.4 |
+| rail_aux (ohm) | 11.6 | 16.5 | 23.2 | 7.7 | 10.9 |
 
 The design budget of 15 ohm is missed at ss_cold and ss_hot, and signoff/pending lists it. The
 inverters draw a current at the difference of two tones, so this impedance turns it into a rail
@@ -100,16 +104,18 @@ in the typical Liberty, from `make flow`.
 
 The power bench (benches/power.py) trims the filter as the trim procedure below does, retunes
 vtune for 200 MHz at the corner, and averages each source's current over 1 us of a transient.
-`make guide` runs it at the four corners as the supplies bench of benches/guide.toml (`signoff sim
-benches/guide.toml supplies --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2`), so that the
+`make guide` runs it at the five sign-off corners as the supplies bench of benches/guide.toml
+(`signoff sim benches/guide.toml supplies --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --samples 0 -j 2
+--out build/signoff/guide/supplies`, drawn blocks extracted, the others schematic), so that the
 power row is not judged where the specification does not bind it.
 
 | Corner | Kept code | vdd | vccd | vtune |
 |---|---|---|---|---|
 | tt (3.3 V, 27 C) | 7 | 2.72 mA | 0.13 nA | 12.5 uA |
-| ss_cold (3.0 V, -20 C) | 9 | 2.17 mA | 0.09 nA | 12.2 uA |
-| ss_hot (3.0 V, 85 C) | 9 | 3.06 mA | 0.09 nA | 11.6 uA |
-| ff_hot (3.6 V, 85 C) | 6 | 3.40 mA | 2.54 nA | 13.0 uA |
+| ss_cold (3.0 V, -20 C) | 8 | 2.18 mA | 0.09 nA | 12.2 uA |
+| ss_hot (3.0 V, 85 C) | 8 | 3.05 mA | 0.09 nA | 11.6 uA |
+| ff_hot (3.6 V, 85 C) | 6 | 3.41 mA | 2.54 nA | 13.0 uA |
+| fs_hot (3.0 V, 85 C) | 6 | 3.36 mA | 0.89 nA | 13.8 uA |
 
 The vdd current includes the next section's input coupler and gm1, which the testbench supplies
 from this section's rails. The vccd current is the leakage of the 16 select buffers alone, with
@@ -125,17 +131,18 @@ the ladder's output at the tap of code 8. Hold rst_n low until vccd is up, so th
 of reset at code 8.
 
 The soft start holds op-amp A's reference at vss until vdd passes its release threshold and then
-releases it through an RC filter of about 3 us. When vdd falls below a falling threshold about
-0.19 V lower, it holds the reference at vss again. The brownout bench runs the soft start alone on
+releases it through an RC filter of about 3 us. When vdd falls below a falling threshold 0.15 to
+0.17 V lower, it holds the reference at vss again. The brownout bench runs the soft start alone on
 a slow supply triangle (`signoff sim signoff/gmc_bpf.toml brownout --corner
-tt,ss_cold,ss_hot,ff_hot`, schematic):
+tt,ss_cold,ss_hot,ff_hot,fs_hot --samples 0 -j 2 --out build/signoff/guide/brownout`, schematic):
 
 | Corner | Release on a rising vdd | Hold on a falling vdd | Hysteresis |
 |---|---|---|---|
-| tt | 2.596 V | 2.404 V | 0.192 V |
-| ss_cold | 2.549 V | 2.364 V | 0.185 V |
-| ss_hot | 2.697 V | 2.501 V | 0.197 V |
-| ff_hot | 2.704 V | 2.518 V | 0.186 V |
+| tt | 2.476 V | 2.312 V | 0.164 V |
+| ss_cold | 2.438 V | 2.286 V | 0.152 V |
+| ss_hot | 2.568 V | 2.402 V | 0.166 V |
+| ff_hot | 2.570 V | 2.411 V | 0.159 V |
+| fs_hot | 2.813 V | 2.649 V | 0.164 V |
 
 A droop of vdd that stays above the falling threshold leaves the soft start released, and the
 regulators hold both rails. A droop below the falling threshold drops both rails to vss, and they
@@ -144,12 +151,18 @@ stays up, so you need not trim again.
 
 The start-up bench ramps vdd with vtune at 1.815 V and code 15, and then droops vdd for 10 us with
 1 us edges, once to 2.85 V and once to 2.5 V (`signoff sim signoff/gmc_bpf.toml startup --corner
-tt,ss_cold,ss_hot,ff_hot`). The droop to 2.85 V stays above the falling threshold at every
-corner. The droop to 2.5 V passes it at ss_hot and ff_hot, where both rails fall to vss and
-restart, and stays above it at tt and ss_cold, where both rails hold within 0.47 %. The rows
+tt,ss_cold,ss_hot,ff_hot,fs_hot --samples 0 -j 2 --out build/signoff/guide/startup`, drawn blocks
+extracted, the others schematic). The droop to 2.85 V stays above the falling threshold at every
+corner. The droop to 2.5 V stays above it at tt, ss_cold, ss_hot and ff_hot, where both rails hold
+within 0.74 %. At fs_hot it passes the threshold, both rails fall most of the way to vss and
+restart through the soft start, and they are back within 1 % 8.5 us after vdd returns. The rows
 startup_settle, startup_peak, droop_shift and droop_recovery of the results table give the
 settling, the highest rail voltage, the move of the rails through the droop to 2.85 V and their
 recovery after the droop to 2.5 V at each corner.
+
+Note that at fs_hot the release lies only 0.19 V below the 3.0 V supply, so on a 100 us ramp the
+rails start to rise only near its end. That ramp settles 13.8 us after it passes 90 % there,
+against at most 10.4 us at the other corners.
 
 ## Tuning law
 
@@ -168,7 +181,7 @@ nodal equations of the core with each transconductor's gm, excess phase and outp
 taken from block runs at the same corner. The model's lines are bilinear between block runs every
 0.15 V of rail_tune, which shows as a bend at ss_cold below 1.35 V. Its agreement with the
 extracted core is the model_f0 row of the results table, and the model records hold the
-comparison at every tuning point.
+comparison at every tuning point. The figure was drawn on an earlier design (see Curves).
 
 ## Q trim procedure
 
@@ -198,12 +211,12 @@ Two cases end the search without a code whose Q is near 8.
 
 ![Q against trim code](figures/trim_codes.png)
 
-The figure comes from the codes bench (benches/curves.toml, `make curves`) at tt, with vtune held
-at the value that tunes code 8 to 200 MHz. Q rises slowly near the centre of the code range,
-where the ladder's steps are smallest, and faster toward code 15. Without mismatch no code
-oscillates at any of the four corners (code-settling bench, codes 0, 1, 7, 8, 14 and 15), but the
-onset moves with mismatch. The spread of the kept code over mismatch is recorded in the design
-notes (Trim range against mismatch).
+The figure comes from the codes bench (benches/curves.toml, `make curves`) at tt on an earlier
+design (see Curves), with vtune held at the value that tunes code 8 to 200 MHz. Q rises slowly
+near the centre of the code range, where the ladder's steps are smallest, and faster toward code
+15. Without mismatch no code oscillates at any of the five sign-off corners (code-settling bench,
+codes 0, 1, 7, 8, 14 and 15), but the onset moves with mismatch. The spread of the kept code over
+mismatch is recorded in the design notes (Trim range against mismatch).
 
 ### Code-load settling
 
@@ -212,19 +225,21 @@ holds vtune, and steps the code at the select drivers' inputs with 1 ns edges, t
 sky130_fd_sc_hd__buf_2 drivers of benches/code_select.spice. It reports when rail_aux stays within
 0.1 % of its value at the new code, and when delta stays within the band that holds Q within 0.05
 of its value there (from the slope of Q between the new code and its neighbour). Run by
-`make guide` (`signoff sim benches/guide.toml code_settling --corner tt,ss_cold,ss_hot,ff_hot
---samples 0 -j 2`), no mismatch:
+`make guide` (`signoff sim benches/guide.toml code_settling --corner tt,ss_cold,ss_hot,ff_hot,fs_hot
+--samples 0 -j 2 --out build/signoff/guide/code_settling`), no mismatch, drawn blocks extracted and
+the others schematic:
 
 | Corner | rail_aux within 0.1 %, one code | rail_aux within 0.1 %, 0 to 15 or back | Q within 0.05, one code | Q within 0.05, 0 to 15 or back |
 |---|---|---|---|---|
-| tt | 0.014 us | 0.143 us | 0.092 us | 0.489 us |
-| ss_cold | 0.015 us | 0.187 us | 0.100 us | 0.693 us |
-| ss_hot | 0.018 us | 0.187 us | 0.069 us | 0.556 us |
-| ff_hot | 0.009 us | 0.106 us | 0.032 us | 0.275 us |
+| tt | 0.014 us | 0.130 us | 0.092 us | 0.478 us |
+| ss_cold | 0.015 us | 0.176 us | 0.154 us | 0.793 us |
+| ss_hot | 0.018 us | 0.187 us | 0.078 us | 0.575 us |
+| ff_hot | 0.009 us | 0.095 us | 0.042 us | 0.295 us |
+| fs_hot | 0.015 us | 0.096 us | 0.041 us | 0.275 us |
 
-One code means a step from 7 to 8 or from 8 to 7. Wait 10 us after every code load, which is 14
-times the slowest case. Q takes longest after the step to code 15, because Q is highest there and
-a small change of delta moves it most.
+One code means a step from 7 to 8 or from 8 to 7. Wait 10 us after every code load, which is more
+than 12 times the slowest case. Q takes longest after the step to code 15, because Q is highest
+there and a small change of delta moves it most.
 
 ## What is drawn
 
@@ -276,6 +291,7 @@ loaded by the next section's input, and the inputs driven from 50 ohm a side.
 
 The longer records are elsewhere. The model records hold IM3 against tone level and across the
 tuning range, the noise spectrum, Q after trim from -20 to 85 C and a Monte Carlo of Q after trim.
+They were made on the same earlier design as the curves (see Curves).
 The design notes hold the change of Q with temperature after the trim (Q drift after the 27 C
 trim), the kept codes over 100 mismatch samples (Trim range against mismatch) and the runs at the
 crossings of the ranges. signoff/pending lists every design target that is not met, and CI
@@ -301,9 +317,18 @@ below the 20 mV differential peak of the specification where you need -40 dBc. T
 model's third-order solution. Its fit range was chosen against the im3 bench, so it is a fit at
 20 mV rather than a prediction.
 
-The curves and the response were drawn with only the core extracted, before the input coupler,
-the divider and the trim ladder were drawn. Run `make curves` and `make plots` to draw them for the
-present netlists.
+The runs of `make curves` and `make plots` (the tuning law, Q against the trim code and the curves
+above) and of `make model-records` were not repeated on the present design. They were made with
+only the core drawn and extracted. Since then the following has changed:
+
+- The input coupler, the divider, the trim ladder and the offset generator are drawn, and every
+  bench simulates their extracted netlists.
+- The offset generator is steered by the trip point of its replica inverter against half of
+  rail_tune, where it followed the replica's overdrive alone.
+- The trim ladder is recentred, with its centre resistor 2.4 um long instead of 5.7 um.
+- C2 is 7.05 um a side instead of 7.2 um.
+
+Run `make curves`, `make plots` and `make model-records` to draw them for the present netlists.
 
 ## Layout
 
