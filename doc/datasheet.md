@@ -154,15 +154,15 @@ The start-up bench ramps vdd with vtune at 1.815 V and code 15, and then droops 
 tt,ss_cold,ss_hot,ff_hot,fs_hot --samples 0 -j 2 --out build/signoff/guide/startup`, drawn blocks
 extracted, the others schematic). The droop to 2.85 V stays above the falling threshold at every
 corner. The droop to 2.5 V stays above it at tt, ss_cold, ss_hot and ff_hot, where both rails hold
-within 0.74 %. At fs_hot it passes the threshold, both rails fall most of the way to vss and
-restart through the soft start, and they are back within 1 % 8.5 us after vdd returns. The rows
+within 0.74 %. At fs_hot it passes the threshold, the soft start holds the reference at vss, and
+both rails are back within 1 % 8.5 us after vdd returns. The rows
 startup_settle, startup_peak, droop_shift and droop_recovery of the results table give the
 settling, the highest rail voltage, the move of the rails through the droop to 2.85 V and their
 recovery after the droop to 2.5 V at each corner.
 
 Note that at fs_hot the release lies only 0.19 V below the 3.0 V supply, so on a 100 us ramp the
-rails start to rise only near its end. That ramp settles 13.8 us after it passes 90 % there,
-against at most 10.4 us at the other corners.
+rails start to rise only near its end. There the rails settle 13.8 us after the ramp passes 90 %,
+and at ss_hot, the slowest corner, 14.1 us.
 
 ## Tuning law
 
