@@ -23,16 +23,6 @@ source [file join [file dirname [info script]] paint.tcl]
 start_block divider
 load divider -force
 
-# make one copy of a kit device and return its cell name
-proc device_def {name generator args} {
-    box 0 0 0 0
-    magic::gencell $generator $name {*}$args
-    select cell $name
-    set def [cellname list self]
-    delete
-    return $def
-}
-
 # The kit's high-resistance poly generators each take one fixed width, so the
 # 2 um unit is drawn by the 1.41 um generator with its width limit lifted; the
 # drawing rules are the same for every width, and extraction names it

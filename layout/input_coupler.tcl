@@ -27,16 +27,6 @@ proc mirror_x {side x} {
     return [expr {-$x}]
 }
 
-# make one copy of a kit device and return its cell name
-proc device_def {name generator args} {
-    box 0 0 0 0
-    magic::gencell $generator $name {*}$args
-    select cell $name
-    set def [cellname list self]
-    delete
-    return $def
-}
-
 set mim [device_def scratch_mim sky130::sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side]
 set resistor [device_def scratch_res sky130::sky130_fd_pr__res_high_po_0p35 \
     w $res_width l $res_length guard 0]

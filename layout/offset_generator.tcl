@@ -59,16 +59,6 @@ source [file join [file dirname [info script]] paint.tcl]
 start_block offset_generator
 load offset_generator -force
 
-# make one copy of a kit device and return its cell name
-proc device_def {name generator args} {
-    box 0 0 0 0
-    magic::gencell $generator $name {*}$args
-    select cell $name
-    set definition [cellname list self]
-    delete
-    return $definition
-}
-
 # Geometry of a generated MOS about its centre, read from the generator's
 # output for one gate contact: the ring centre line lies hy from the centre,
 # the diffusion starts 0.475 um inside the ring on the side away from the

@@ -21,6 +21,16 @@ proc finish_block {name} {
     puts "layout: wrote build/layout/$name.gds"
 }
 
+# make one copy of a kit device and return its cell name
+proc device_def {name generator args} {
+    box 0 0 0 0
+    magic::gencell $generator $name {*}$args
+    select cell $name
+    set definition [cellname list self]
+    delete
+    return $definition
+}
+
 proc on_grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
