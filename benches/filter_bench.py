@@ -611,8 +611,8 @@ FALLBACK = "Transient op started"
 
 # When gmin and source stepping both fail, ngspice takes the operating point from a transient of
 # 10 us, which leaves the soft start's reference filter short of its final value (rail_tune 51 mV
-# low at ss_cold, code 7). A transient of 200 us settles it.
-OPTRAN = "optran 1 1 1 100n 200u 0"
+# low at ss_cold, code 7). A transient of 50 us settles it, and check_rails fails any that does not.
+OPTRAN = "optran 1 1 1 100n 50u 0"
 REPEAT_Q_TOLERANCE = 0.01
 REPEAT_OFFSET_TOLERANCE = 1e-6
 

@@ -874,11 +874,13 @@ at code 8 where the next run gave 7.32. After a reset at -20 C and 3.0 V, ngspic
 stepping both failed, and ngspice took the operating point from its fallback transient of 10 us,
 which it reports only as a note. That transient ends before the soft start's reference filter
 settles (ref_tune 1.076 V against 1.105 V on ref_pin). A second op from that state failed the same
-way. The user-guide benches now set that fallback transient to 200 us (`optran 1 1 1 100n 200u 0`),
-which settles the reference, and they fail when rail_tune lies more than 5 mV from vtune at the
-operating point. Any other bench that resets and then takes an operating point can meet the same
-fallback. The power bench's trim at the four corners did not (no transient operating point in its
-logs).
+way. Every bench that runs the filter in one session (the trim and every bench that trims) now sets
+that fallback transient to 50 us (`optran 1 1 1 100n 50u 0`), which settles the reference, and
+fails when rail_tune lies more than 5 mV from vtune at an operating point. A first setting of
+200 us made each fallback take about 50 s, and mismatch samples at ss_cold meet two to five of
+them, so a sample took up to 440 s. With 50 us the first four samples at ss_cold kept the same code,
+Q and gain (Q within 0.002) and took 150 to 190 s (`signoff sim signoff/gmc_bpf.toml trim --corner
+ss_cold --samples 4` with each setting).
 
 ### Settling judged against the record's own end
 
