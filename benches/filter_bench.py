@@ -573,7 +573,11 @@ def crossing_value(inverse_q, values, target_q):
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 TARGET_F0 = 200e6
-TARGET_Q = 8.0
+
+# Trim to the code nearest 8.07 rather than 8 so that fs and ff dies, whose codes straddle 8 at
+# 7.86 and 8.21, keep the upper code and its gain when hot. Codes 7 and 8 at tt meet at 8.09, so
+# tt keeps its lower code and its IM3. The model trims to the same value.
+TARGET_Q = 8.07
 F0_TOLERANCE = 0.1e6
 VTUNE_RANGE = (1.2, 1.8)
 CODES = range(16)

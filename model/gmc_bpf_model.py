@@ -24,6 +24,9 @@ OTA_B_UNITS = 8
 GM1_UNITS = 4
 GM2_UNITS = 1
 
+# trim target of the trim bench (benches/filter_bench.py)
+TARGET_Q = 8.07
+
 
 class ModelError(ValueError):
     pass
@@ -462,7 +465,7 @@ def tune(family, law, code, target_f0=200e6):
     return rail, family.at(rail, law(code, rail))
 
 
-def trim(family, law, target_q=8.0, target_f0=200e6):
+def trim(family, law, target_q=TARGET_Q, target_f0=200e6):
     """Code whose Q is nearest target_q with f0 tuned to target_f0, by bisection over the codes.
 
     Q rises with the code, and a code past the onset of oscillation (a pole pair in the right

@@ -90,11 +90,13 @@ def test_corner_keeps_the_trim_code_and_only_moves_vtune():
 
 @pytest.mark.parametrize("above, expected", [(0.11, 7), (0.09, 8)])
 def test_nearest_code_on_both_sides_of_the_midpoint(above, expected):
-    # code 7 lies 0.10 below 8; code 8 lies 'above' over it, so the nearer one is kept
+    # code 7 lies 0.10 below the target; code 8 lies 'above' over it, so the nearer one is kept
+    target = filter_bench.TARGET_Q
+
     def q_law(code, temp, vdd):
         if code <= 7:
-            return 7.9 - 0.2 * (7 - code)
-        return 8.0 + above + 0.2 * (code - 8)
+            return target - 0.1 - 0.2 * (7 - code)
+        return target + above + 0.2 * (code - 8)
 
     figures, _ = run_trim(q_law)
     assert figures["code"] == expected
@@ -135,13 +137,19 @@ def model_trim(monkeypatch, q_of_code):
 
 @pytest.mark.parametrize("above, expected", [(0.11, 7), (0.09, 8)])
 def test_model_trim_nearest_on_both_sides(monkeypatch, above, expected):
+    target = model.TARGET_Q
+
     def q_of_code(code):
-        return 7.9 - 0.2 * (7 - code) if code <= 7 else 8.0 + above + 0.2 * (code - 8)
+        return target - 0.1 - 0.2 * (7 - code) if code <= 7 else target + above + 0.2 * (code - 8)
 
     (code, rail, q), _ = model_trim(monkeypatch, q_of_code)
     assert code == expected
     assert rail == pytest.approx(1.4 + 0.01 * expected)
     assert q == pytest.approx(q_of_code(expected))
+
+
+def test_model_and_bench_trim_to_one_target():
+    assert model.TARGET_Q == filter_bench.TARGET_Q
 
 
 def test_model_trim_bisects(monkeypatch):

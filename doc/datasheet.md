@@ -179,20 +179,27 @@ small-signal response.
 2. Wait 10 us after the load (see Code-load settling).
 3. Tune f0 to 200 MHz with vtune.
 4. Measure Q as f0 over the -3 dB bandwidth.
-5. While Q is below 8, load the next code up, wait 10 us, retune f0 and measure Q again.
-6. Keep the code whose Q is nearer 8, of the last two. Load it if it is not loaded, wait 10 us and
-   retune f0 to 200 MHz.
+5. While Q is below 8.07, load the next code up, wait 10 us, retune f0 and measure Q again.
+6. Keep the code whose Q is nearer 8.07, of the last two. Load it if it is not loaded, wait 10 us
+   and retune f0 to 200 MHz.
 
-Step up from code 0 and stop as soon as Q passes 8. Codes above the kept one can make the net node
-conductance negative, so that the core oscillates. Approached from code 0, each code adds a
+Step up from code 0 and stop as soon as Q passes 8.07. Codes above the kept one can make the net
+node conductance negative, so that the core oscillates. Approached from code 0, each code adds a
 little negative conductance, so Q rises and the bandwidth narrows before any onset, and you stop
 short of it. After the trim, hold the code and retune only vtune over supply and temperature.
 
-Two cases end the search without a code whose Q is near 8.
+The target lies a little above 8 because Q falls after the trim on a die with a slow NMOS and a
+fast PMOS (fs) at both ends of the temperature range, and on a fast die (ff) at 85 C. On such a
+die the two codes nearest 8 give about 7.86 and 8.21, and a target of 8.07 keeps the upper one,
+which holds the gain at 3.0 V and 85 C at 10.6 dB. On a typical die the two codes give 7.88 and
+8.29, so the lower code and its IM3 are kept. The design notes
+(Margins at the sign-off corners and the skews) give the runs.
 
-- Q stays below 8 up to code 15. Keep code 15 if its Q is at least 6.5, which is the lower limit
+Two cases end the search without a code whose Q is near 8.07.
+
+- Q stays below 8.07 up to code 15. Keep code 15 if its Q is at least 6.5, which is the lower limit
   of the specification. Otherwise the die lies outside the trim range and fails.
-- The core oscillates before Q reaches 8, which shows as a tone near f0 at the outputs with the
+- The core oscillates before Q reaches 8.07, which shows as a tone near f0 at the outputs with the
   input quiet, either already at code 0 or at the next code up. Keep the last code below the onset
   if its Q is at least 6.5. Otherwise every usable code is past the onset, and the die fails.
 
