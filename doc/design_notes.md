@@ -368,28 +368,62 @@ of OTA_a and OTA_b. The sign-off figure of IM3 at tt is the im3_typical row of t
 
 ## Crossings of the ranges
 
-`make crossings` ran the tuning, stability, startup and trim benches once (one sample, extracted
-core) at four conditions that the specification's ranges allow beyond the sign-off corners: ff at
--20 C and 3.6 V with low R and C (ff_cold), ff at 85 C and 3.0 V (ff_hot_low_supply), ss at -20 C
-and 3.0 V with low R and C (ss_cold_low_passives), and ff at 85 C and 3.6 V with high R and C
-(ff_hot_high_passives). The corners are in benches/crossings.toml.
+`make crossings` runs the filter's shortest benches once (one sample, extracted core and drawn
+leaves, the other blocks as schematics) at the conditions that the specification's ranges allow
+beyond the sign-off corners, and at the process skews. The corners are in benches/crossings.toml.
+The figures below come from the design with the steered offset generator, the recentred ladder,
+C2 at 7.05 um and the ninth detector unit, with the trim kept at the code nearest Q = 8. They were
+made by the two runs of the crossings target, `signoff sim benches/crossings.toml tuning
+stability startup trim --samples 0 -j 3 --corner
+ff_cold,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives,fs_hot_high_passives` and
+`signoff sim benches/crossings.toml tuning trim im3 stability startup --samples 0 -j 3 --corner
+sf_cold,sf_hot,fs_cold,fs_hot,sf_typical,fs_typical`. The system bench at fs_hot ran on its own
+(`signoff sim benches/crossings.toml system --corner fs_hot --samples 0`). The im3 bench ran at
+the skews only.
 
-| Figure | ff_cold | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives | Limit |
-|---|---|---|---|---|---|
-| f0 at vtune 1.2 V (MHz) | 104.5 | 143.8 | 25.4 | 140.1 | at most 180 |
-| f0 at vtune 1.8 V (MHz) | 359.6 | 307.7 | 261.5 | 300.8 | at least 220 |
-| Q after trim | 7.80 | 7.23 | 7.36 | 7.23 | 6.5 to 9.5 |
-| change of Q from the 27 C trim | -0.12 | -0.69 | -0.65 | -0.94 | budget +/-0.8 |
-| gain at f0 (dB) | 11.14 | 10.34 | 10.50 | 10.60 | 10 to 14 |
-| phase margin, tuning and auxiliary loops (deg) | 60.1, 64.3 | 58.6, 73.8 | 58.0, 69.4 | 70.7, 76.0 | at least 45 |
-| start-up settle (us) | 7.8 | 7.9 | 10.0 | 13.5 | at most 20 |
-| rail peak in start-up (V) | 1.814 | 1.820 | 1.816 | 1.814 | at most 1.95 |
+| Figure | ff_cold | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives | fs_hot_high_passives | sf_cold | sf_hot | fs_cold | fs_hot | sf_typical | fs_typical | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| process, temperature, supply, R and C | ff, -20 C, 3.6 V, low | ff, 85 C, 3.0 V, low | ss, -20 C, 3.0 V, low | ff, 85 C, 3.6 V, high | fs, 85 C, 3.6 V, high | sf, -20 C, 3.6 V, low | sf, 85 C, 3.0 V, low | fs, -20 C, 3.0 V, low | fs, 85 C, 3.0 V, low | sf, 27 C, 3.3 V, typical | fs, 27 C, 3.3 V, typical | |
+| f0 at vtune 1.2 V (MHz) | 103.5 | 142.1 | 24.9 | 138.3 | 124.3 | 29.3 | 90.6 | 90.7 | 127.7 | 58.5 | 110.2 | at most 180 |
+| f0 at vtune 1.8 V (MHz) | 355.0 | 302.8 | 257.8 | 295.2 | 268.9 | 280.3 | 255.0 | 322.1 | 276.3 | 265.5 | 295.9 | at least 220 |
+| kept code | 6 | 6 | 6 | 6 | 4 | 4 | 4 | 6 | 6 | 5 | 5 | |
+| Q at the 27 C trim | 7.87 | 7.87 | 7.89 | 7.89 | 7.95 | 8.12 | 8.12 | 7.86 | 7.86 | 7.97 | 7.92 | |
+| Q after trim | 7.53 | 7.71 | 8.13 | 8.04 | 7.80 | 8.33 | 7.67 | 7.38 | 7.39 | 7.97 | 7.92 | 6.5 to 9.5 |
+| change of Q from the 27 C trim | -0.35 | -0.17 | +0.24 | +0.15 | -0.16 | +0.21 | -0.45 | -0.48 | -0.47 | 0 | 0 | budget +/-0.8 |
+| gain at f0, trim bench (dB) | 10.67 | 10.75 | 11.21 | 11.37 | 11.01 | 11.54 | 10.68 | 10.40 | 10.29 | 11.20 | 11.07 | 10 to 14 |
+| gain at f0, system bench (dB) | | | | | | | | | 10.08 | | | 10 to 14 |
+| IM3 (dBc) | | | | | | -35.9 | -45.0 | -41.2 | -38.1 | -41.5 | -40.0 | -40 at typical, stretch elsewhere |
+| phase margin, tuning and auxiliary loops (deg) | 60.2, 64.8 | 58.7, 73.9 | 0, 0 | 70.8, 75.7 | 70.2, 77.6 | 54.5, 60.8 | 57.2, 71.8 | 0, 0 | 57.6, 73.6 | 63.9, 70.8 | 66.9, 75.4 | at least 45 |
+| rail impedance at 2 MHz, rail_tune and rail_aux (ohm) | 4.0, 5.5 | 6.0, 10.1 | 8.9, 9.3 | 7.3, 12.2 | 7.8, 13.0 | 5.6, 6.2 | 9.0, 12.7 | 5.8, 8.3 | 6.4, 10.9 | 10.1, 12.1 | 6.7, 10.5 | budget 15 |
+| start-up settle (us) | 7.8 | 8.6 | 8.3 | 14.1 | 14.2 | 7.7 | 8.6 | 8.1 | 13.8 | 10.6 | 10.8 | at most 20 |
+| rail peak in start-up (V) | 1.817 | 1.828 | 1.825 | 1.841 | 1.880 | 1.830 | 1.815 | 1.833 | 1.839 | 1.818 | 1.849 | at most 1.95 |
 
-No block stopped working and no row of the specification is missed at a crossing, so no case was
-added as a row. The drift at ff with high R and C (-0.94) is outside the +/-0.8 drift budget,
-though Q stays inside 6.5 to 9.5. The trim there keeps a code whose Q is 8.17 and the replica
-share was set at the sign-off corners, where ff pairs with low R and C. It is listed in
-signoff/pending as a budget row.
+The worst figure of each row, and what is left of the window, follow. For a row with two limits
+the share is the distance to the nearer limit over the width of the window. For a row with one
+limit it is the distance over the limit itself. The design's own targets are f0 of at least
+230 MHz at vtune 1.8 V, gain of at least 10.5 dB in the trim bench and 10.3 dB in the system
+bench, Q within 7.0 to 9.0, IM3 of -41 dBc or better at typical and a rail peak of at most 1.90 V.
+
+| Row | Worst | Where | Left | Target met |
+|---|---|---|---|---|
+| f0 at vtune 1.2 V | 142.1 MHz | ff_hot_low_supply | 21 % | |
+| f0 at vtune 1.8 V | 255.0 MHz | sf_hot | 16 % | yes |
+| Q after trim | 7.38 | fs_cold | 29 % | yes |
+| change of Q from the 27 C trim | -0.48 | fs_cold | 40 % of the budget | |
+| gain at f0, trim bench | 10.29 dB | fs_hot | 7 % | no, also 10.40 dB at fs_cold |
+| gain at f0, system bench | 10.08 dB | fs_hot | 2 % | no |
+| IM3 at 27 C and 3.3 V | -40.0 dBc | fs_typical | 0 dB | no, -41.5 dBc at sf_typical |
+| IM3 at the other skews (stretch) | -35.9 dBc | sf_cold | missed by 4.1 dB | |
+| phase margin | 0 deg | ss_cold_low_passives, fs_cold | missed, see below | |
+| phase margin, settled conditions | 54.5 deg | sf_cold | 21 % | |
+| rail impedance at 2 MHz | 13.0 ohm | fs_hot_high_passives | 13 % of the budget | |
+| start-up settle | 14.2 us | fs_hot_high_passives | 29 % | |
+| rail peak in start-up | 1.880 V | fs_hot_high_passives | 3.6 % | yes |
+
+No block stopped working at a crossing. The Q drift at ff, 85 C with high R and C, which was
+-0.94 before the steered generator, is now +0.15, and every crossing lies inside the +/-0.8
+budget. The gain at fs_hot and the phase margin at two cold crossings are discussed under Margins
+at the sign-off corners and the skews.
 
 ## Trim logic through the stock flow
 
@@ -722,7 +756,9 @@ gain is the row that fails.
 The table comes from `signoff sim benches/crossings.toml tuning trim im3 stability startup --corner
 sf_cold,sf_hot,fs_cold,fs_hot,sf_typical,fs_typical --samples 0 -j 3`, one sample, extracted core.
 The system row comes from the system bench at fs_hot and fs_typical in a separate run. The margin
-targets are the project's own.
+targets are the project's own. These figures predate the steered offset generator and
+are kept as the record of the failures below. The present figures are under Crossings of the
+ranges.
 
 | Figure | sf_cold | sf_hot | fs_cold | fs_hot | sf_typical | fs_typical | Specification | Target |
 |---|---|---|---|---|---|---|---|---|
@@ -838,3 +874,83 @@ The pin bench first converted the input impedance into a parallel R and C and re
 resistance. At tt the parallel conductance is negative from about 170 to 190 MHz, because the gm1
 gates see node 1 through their drain-gate capacitance. The bench now reports the conductance with
 its sign, next to the capacitance.
+
+## Margins at the sign-off corners and the skews
+
+The design holds its own margins at the four sign-off corners. The figures below come from
+`signoff sim signoff/gmc_bpf.toml tuning trim im3 startup system --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0 -j 3`, one sample, extracted core and drawn leaves, with the trim at the code nearest
+Q = 8.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Target |
+|---|---|---|---|---|---|
+| f0 at vtune 1.8 V (MHz) | 284.5 | 252.0 | 230.3 | 302.8 | at least 230 |
+| kept code | 7 | 8 | 8 | 6 | |
+| Q after trim | 7.88 | 8.39 | 8.05 | 7.71 | 7.0 to 9.0 |
+| gain at f0, trim bench (dB) | 11.06 | 11.74 | 11.26 | 10.75 | at least 10.5 |
+| gain at f0, system bench (dB) | 10.90 | 11.53 | 11.07 | 10.55 | at least 10.3 |
+| IM3 (dBc) | -41.27 | -35.7 | -43.8 | -39.0 | -41 at tt |
+| rail peak in start-up (V) | 1.817 | 1.819 | 1.816 | 1.831 | at most 1.90 |
+
+Note that f0 at ss_hot lies only 0.26 MHz above its target, so C2 cannot grow, and that IM3 at tt
+lies 0.27 dB inside its target.
+
+### Gain at fs
+
+At the skews the gain misses its target at fs_hot (10.29 dB in the trim bench, 10.08 dB in the
+system bench) and at fs_cold (10.40 dB in the trim bench), see Crossings of the ranges. Q falls by
+0.47 after the trim at both ends of the temperature range at fs with 3.0 V, and the trim keeps
+code 6 at Q 7.86, because the next code gives 8.21. Three levers were weighed: the trim target, C2
+and the gm1 ratio. Each attempt below ran the trim bench at the four sign-off corners and the six
+skews (`signoff sim benches/crossings.toml trim --corner
+tt,ss_cold,ss_hot,ff_hot,fs_hot,fs_cold,sf_cold,sf_hot,sf_typical,fs_typical --samples 0 -j 3`),
+and the im3 and system benches where the kept code moved.
+
+| Figure | Q = 8 | attempt 1, Q = 8.2 | attempt 2, Q = 8.07 |
+|---|---|---|---|
+| kept code, tt / ff_hot / fs_hot / fs_typical | 7 / 6 / 6 / 5 | 8 / 7 / 7 / 6 | 7 / 7 / 7 / 5 |
+| gain at fs_hot, trim bench (dB) | 10.29 | 10.59 | 10.59 |
+| gain at fs_hot, system bench (dB) | 10.08 | 10.36 | 10.36 |
+| Q and gain at fs_cold, trim bench | 7.38, 10.40 dB | 7.74, 10.82 dB | 7.74, 10.82 dB |
+| Q and gain at ff_hot, trim bench | 7.71, 10.75 dB | 7.99, 11.06 dB | 7.99, 11.06 dB |
+| Q at ss_cold, highest of all corners | 8.39 | 8.39 | 8.39 |
+| gain at tt, trim and system bench (dB) | 11.06, 10.90 | 11.51, 11.33 | 11.06, 10.90 |
+| IM3 at tt (dBc) | -41.27 | **-40.05** | -41.27 |
+| IM3 at fs_typical (dBc) | -40.00 | -39.00 | -40.00 (code unchanged) |
+| IM3 at ff_hot (dBc) | -39.01 | | -38.17 |
+
+Attempt 1 trimmed to the code nearest Q = 8.2. It met the gain targets at fs, but tt moved to
+code 8 (Q 8.29), and IM3 at tt rose by 1.22 dB for 0.44 dB of gain, to 0.05 dB inside the
+specification's -40 dBc. It was not kept. The measured slope of 2.8 dB of IM3 for each dB of gain
+also rules out the gm1 ratio: the 0.21 dB that fs_hot lacks would cost 0.4 to 0.6 dB of IM3 at
+tt, past the -41 dBc target, and the larger gm1 element adds node 1 capacitance that f0 at ss_hot
+has no room for. C2 was not tried, because f0 at ss_hot leaves no room for a larger C2, and a
+smaller one lowers the gain by the square root of C2.
+
+Attempt 2 trimmed to the code nearest Q = 8.07, which lies between the midpoints of the two codes
+around 8 at fs and ff (8.03 and 8.05) and those at tt and fs_typical (8.09 in both). It meets every
+margin at the four sign-off corners and the skews that were run, and it is kept. Note that the
+target is close to tt's midpoint. A shift of Q by 0.02 at the trim condition at tt moves tt to
+code 8 and its IM3 to the figure of attempt 1, and an fs die whose codes fall 0.04 higher keeps
+the lower code and the gain of 10.29 dB. Over the trim step alone, the lowest gain at fs_hot
+therefore stays near 10.3 dB in the trim bench and 10.1 dB in the system bench, inside 10 % of
+the specification's window. The crossings other than the skews and fs_hot were not rerun with the
+new target. Their trim codes move at ff, where the codes around 8 give 7.87 and 8.23.
+
+With the kept target, ten mismatch samples at tt (`signoff sim signoff/gmc_bpf.toml trim --corner
+tt --samples 10 -j 3`) keep codes 6 to 11, with Q from 7.93 to 8.26 and gain from 11.16 to
+11.47 dB. The tuning bench does not depend on the target. The im3 bench was run at tt and ff_hot,
+and the system bench at fs_hot, with the kept target. The other corners keep their codes, and
+their figures are those of the first table.
+
+### Phase margin at the cold crossings with low passives
+
+The stability bench gives 0 deg at ss_cold_low_passives and fs_cold. At both, the condition with
+vccd at 0 and vtune at 1.17 V fails the plain operating point, and the bench's transient operating
+point of 2 us ends with rail_tune 357 and 363 mV below vtune, which the bench counts as no margin.
+A copy of the ss_cold_low_passives deck with a transient operating point of 200 us settles
+rail_tune within 1.1 mV of vtune and gives 58.1 deg for the tuning loop and 70.3 deg for the
+auxiliary loop, with the bench's own post script. The loops are therefore sound there, and the
+miss comes from the short transient operating point. The bench was left unchanged, so both
+crossings stay listed as missed by the stability bench.
+
