@@ -7,10 +7,11 @@ model bench takes from block runs at each corner: the unit and the scaled elemen
 nodes of the extracted core, the input coupler, the next section's input and the rail law blocks.
 The gyrator's transconductances and the node conductances come from the unit and the scaled
 element alone, and the loaded core gives only capacitance and the cubic terms.
-They were made from 20 runs under build/signoff/model_records. Transistor figures come
+They were made from 19 runs under build/signoff/model_records. Transistor figures come
 from the same runs (whole analog top with the extracted core) or, where a table says so, from
-the last sign-off run (gmc_bpf overview, Results). You regenerate them with `make model-records`,
-which runs the model bench 19 times on four cores.
+the im3 and noise benches run after them (build/signoff/model_records/benches/spec/values.csv). You regenerate
+them with `make model-records`, which runs the model bench 19 times and then those two benches
+at the four sign-off corners.
 
 ## Model against transistors
 
@@ -19,26 +20,26 @@ takes both rails from the operating point of that run.
 
 | Corner | Point | f0 model / transistors (MHz) | f0 error (%) | Q model / transistors | gain model / transistors (dB) | input noise, model (nV/rtHz) |
 |---|---|---|---|---|---|---|
-| tt | trim (vtune 1.532 V, code 7) | 197.69 / 200.02 | -1.165 | 7.679 / 7.819 | 10.99 / 11.15 | 24.0 |
-| tt | vtune_1v2 (vtune 1.200 V, code 8) | 88.10 / 88.47 | -0.425 | 5.637 / 5.784 | 8.70 / 9.10 |  |
-| tt | vtune_1v5 (vtune 1.500 V, code 8) | 187.37 / 189.47 | -1.106 | 8.027 / 8.195 | 11.40 / 11.59 |  |
-| tt | vtune_1v8 (vtune 1.800 V, code 8) | 283.40 / 288.22 | -1.673 | 7.529 / 7.558 | 10.72 / 10.70 |  |
-| ss_cold | trim (vtune 1.658 V, code 9) | 197.73 / 199.99 | -1.132 | 7.637 / 7.760 | 11.08 / 11.23 | 21.9 |
-| ss_cold | vtune_1v2 (vtune 1.200 V, code 8) | 24.50 / 24.51 | -0.072 | 2.656 / 2.698 | 2.78 / 3.17 |  |
-| ss_cold | vtune_1v5 (vtune 1.500 V, code 8) | 135.37 / 136.36 | -0.721 | 5.845 / 5.947 | 8.97 / 9.21 |  |
-| ss_cold | vtune_1v8 (vtune 1.800 V, code 8) | 251.60 / 255.34 | -1.464 | 7.471 / 7.528 | 10.79 / 10.82 |  |
-| ss_hot | trim (vtune 1.662 V, code 9) | 197.66 / 199.99 | -1.161 | 7.867 / 7.995 | 11.25 / 11.35 | 25.9 |
-| ss_hot | vtune_1v2 (vtune 1.200 V, code 8) | 79.08 / 79.41 | -0.408 | 5.633 / 5.789 | 8.76 / 9.12 |  |
-| ss_hot | vtune_1v5 (vtune 1.500 V, code 8) | 158.92 / 160.41 | -0.930 | 7.531 / 7.701 | 10.95 / 11.14 |  |
-| ss_hot | vtune_1v8 (vtune 1.800 V, code 8) | 230.12 / 233.28 | -1.352 | 7.246 / 7.314 | 10.50 / 10.52 |  |
-| ff_hot | trim (vtune 1.406 V, code 6) | 197.60 / 199.97 | -1.185 | 7.102 / 7.242 | 10.18 / 10.36 | 26.6 |
-| ff_hot | vtune_1v2 (vtune 1.200 V, code 8) | 142.61 / 143.83 | -0.845 | 7.459 / 7.702 | 10.73 / 11.08 |  |
-| ff_hot | vtune_1v5 (vtune 1.500 V, code 8) | 222.00 / 225.00 | -1.333 | 7.398 / 7.515 | 10.51 / 10.63 |  |
-| ff_hot | vtune_1v8 (vtune 1.800 V, code 8) | 302.28 / 307.77 | -1.781 | 6.496 / 6.514 | 9.32 / 9.29 |  |
+| tt | trim (vtune 1.539 V, code 7) | 197.64 / 200.00 | -1.180 | 7.741 / 7.882 | 10.90 / 11.06 | 24.0 |
+| tt | vtune_1v2 (vtune 1.200 V, code 8) | 87.19 / 87.56 | -0.422 | 4.774 / 4.875 | 7.05 / 7.42 |  |
+| tt | vtune_1v5 (vtune 1.500 V, code 8) | 185.17 / 187.24 | -1.105 | 7.943 / 8.109 | 11.15 / 11.34 |  |
+| tt | vtune_1v8 (vtune 1.800 V, code 8) | 279.71 / 284.49 | -1.681 | 8.346 / 8.393 | 11.48 / 11.48 |  |
+| ss_cold | trim (vtune 1.665 V, code 8) | 197.70 / 200.00 | -1.151 | 8.228 / 8.371 | 11.56 / 11.71 | 21.9 |
+| ss_cold | vtune_1v2 (vtune 1.200 V, code 8) | 23.99 / 24.01 | -0.070 | 2.816 / 2.866 | 3.04 / 3.44 |  |
+| ss_cold | vtune_1v5 (vtune 1.500 V, code 8) | 132.95 / 133.91 | -0.720 | 6.944 / 7.092 | 10.28 / 10.55 |  |
+| ss_cold | vtune_1v8 (vtune 1.800 V, code 8) | 248.35 / 252.05 | -1.468 | 8.092 / 8.166 | 11.33 / 11.38 |  |
+| ss_hot | trim (vtune 1.671 V, code 8) | 197.65 / 200.00 | -1.175 | 7.923 / 8.053 | 11.15 / 11.26 | 25.9 |
+| ss_hot | vtune_1v2 (vtune 1.200 V, code 8) | 78.25 / 78.57 | -0.403 | 4.876 / 4.989 | 7.30 / 7.63 |  |
+| ss_hot | vtune_1v5 (vtune 1.500 V, code 8) | 157.11 / 158.58 | -0.930 | 7.422 / 7.588 | 10.66 / 10.84 |  |
+| ss_hot | vtune_1v8 (vtune 1.800 V, code 8) | 227.14 / 230.25 | -1.351 | 8.005 / 8.101 | 11.21 / 11.26 |  |
+| ff_hot | trim (vtune 1.416 V, code 6) | 197.59 / 200.00 | -1.205 | 7.566 / 7.725 | 10.59 / 10.77 | 26.6 |
+| ff_hot | vtune_1v2 (vtune 1.200 V, code 8) | 140.95 / 142.14 | -0.842 | 7.041 / 7.257 | 10.07 / 10.40 |  |
+| ff_hot | vtune_1v5 (vtune 1.500 V, code 8) | 218.95 / 221.92 | -1.338 | 8.311 / 8.470 | 11.38 / 11.53 |  |
+| ff_hot | vtune_1v8 (vtune 1.800 V, code 8) | 297.35 / 302.76 | -1.788 | 8.524 / 8.591 | 11.55 / 11.58 |  |
 
 ## IM3 at tt beside the im3 bench
 
-For two tones of 20 mV differential peak at the pads, 2 MHz apart at f0, the model gives -42.9 dBc at tt against -41.1 dBc from the im3 bench on the extracted core, a difference of -1.8 dB (target within 2 dB). The input noise at f0 is 23.99 nV/rtHz against 24.0 nV/rtHz from the noise bench, -0.0 % (target within 10 %).
+For two tones of 20 mV differential peak at the pads, 2 MHz apart at f0, the model gives -43.0 dBc at tt against -41.27 dBc from the im3 bench on the extracted core, a difference of -1.7 dB (target within 2 dB). The input noise at f0 is 23.99 nV/rtHz against 24.02 nV/rtHz from the noise bench, -0.2 % (target within 10 %).
 
 The table splits the model's product into its static part (the cubic of the node currents of the
 loaded core) and its capacitance part (the cubic of the node charges). At tt and ss_hot the two
@@ -48,17 +49,17 @@ decibel or more. At ss_cold the capacitance part leads, and at ff_hot the static
 damping that rises with the swing. The units' own alpha3, taken with both ports held, leaves out
 the dependence of each unit's current on its output voltage and gives a lower product at every
 corner. The model has ideal rails, so the rail ripple at the 2 MHz tone spacing, which the im3
-bench includes, is not in it. The transistor figures are those of the last sign-off run. The
+bench includes, is not in it. The transistor figures come from the im3 bench run after the model. The
 range of offsets over which the cubic terms are fitted (+/-0.2 V) was chosen against the im3
 bench (design notes, Model IM3 far below the im3 bench), so the model's IM3 at 20 mV is a fit
 rather than a prediction.
 
 | Corner | IM3, model (dBc) | static part alone | capacitance part alone | units' alpha3 with the core charge | im3 bench | input noise, model (nV/rtHz) | noise bench |
 |---|---|---|---|---|---|---|---|
-| tt | -42.9 | -43.1 | -40.5 | -45.7 | -41.1 | 23.99 | 24.0 |
-| ss_cold | -39.4 | -45.9 | -37.1 | -43.5 | -37.1 | 21.91 | 21.9 |
-| ss_hot | -45.0 | -42.7 | -44.4 | -47.8 | -43.7 | 25.91 | 26.0 |
-| ff_hot | -39.5 | -38.8 | -48.1 | -42.9 | -40.3 | 26.63 | 26.7 |
+| tt | -43.0 | -43.1 | -40.6 | -45.8 | -41.3 | 23.99 | 24.0 |
+| ss_cold | -38.1 | -43.6 | -35.4 | -42.0 | -35.8 | 21.91 | 21.9 |
+| ss_hot | -45.1 | -42.8 | -44.6 | -47.8 | -43.8 | 25.91 | 26.0 |
+| ff_hot | -38.1 | -37.5 | -47.0 | -41.5 | -39.0 | 26.61 | 26.7 |
 
 ## IM3 against tone level
 
@@ -68,10 +69,10 @@ at the top of the range is not shown.
 
 | Corner | 5 mV | 10 mV | 15 mV | 20 mV | 25 mV | 30 mV | 35 mV | 40 mV | im3 bench at 20 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -66.9 | -54.9 | -47.9 | -42.9 | -39.0 | -35.8 | -33.1 | -30.8 | -41.1 |
-| ss_cold | -63.5 | -51.5 | -44.4 | -39.4 | -35.6 | -32.4 | -29.7 | -27.4 | -37.1 |
-| ss_hot | -69.1 | -57.0 | -50.0 | -45.0 | -41.1 | -38.0 | -35.3 | -33.0 | -43.7 |
-| ff_hot | -63.6 | -51.5 | -44.5 | -39.5 | -35.6 | -32.4 | -29.7 | -27.4 | -40.3 |
+| tt | -67.1 | -55.1 | -48.0 | -43.0 | -39.1 | -36.0 | -33.3 | -31.0 | -41.3 |
+| ss_cold | -62.2 | -50.1 | -43.1 | -38.1 | -34.2 | -31.1 | -28.4 | -26.1 | -35.8 |
+| ss_hot | -69.2 | -57.1 | -50.1 | -45.1 | -41.2 | -38.0 | -35.4 | -33.0 | -43.8 |
+| ff_hot | -62.2 | -50.1 | -43.1 | -38.1 | -34.2 | -31.1 | -28.4 | -26.1 | -39.0 |
 
 ## IM3 across the tuning range
 
@@ -80,34 +81,34 @@ and rail_aux from the model's rail law.
 
 | Corner | code | rail_tune (V) | f0 (MHz) | Q | IM3 (dBc) |
 |---|---|---|---|---|---|
-| tt | 7 | 1.20 | 90.1 | 5.42 | -30.4 |
-| tt | 7 | 1.30 | 122.6 | 6.42 | -34.8 |
-| tt | 7 | 1.40 | 156.4 | 7.16 | -38.9 |
-| tt | 7 | 1.50 | 188.5 | 7.60 | -41.9 |
-| tt | 7 | 1.60 | 220.0 | 7.68 | -43.8 |
-| tt | 7 | 1.70 | 252.3 | 7.47 | -46.4 |
-| tt | 7 | 1.80 | 284.3 | 7.22 | -49.5 |
-| ss_cold | 9 | 1.20 | 29.0 | 3.17 | -28.0 |
-| ss_cold | 9 | 1.30 | 53.4 | 3.83 | -27.4 |
-| ss_cold | 9 | 1.40 | 95.9 | 5.13 | -29.3 |
-| ss_cold | 9 | 1.50 | 136.6 | 6.29 | -32.6 |
-| ss_cold | 9 | 1.60 | 176.0 | 7.23 | -38.5 |
-| ss_cold | 9 | 1.70 | 215.1 | 7.70 | -40.9 |
-| ss_cold | 9 | 1.80 | 252.3 | 7.90 | -43.7 |
-| ss_hot | 9 | 1.20 | 80.2 | 5.95 | -30.8 |
-| ss_hot | 9 | 1.30 | 107.0 | 6.83 | -37.5 |
-| ss_hot | 9 | 1.40 | 134.0 | 7.45 | -42.7 |
-| ss_hot | 9 | 1.50 | 159.2 | 7.83 | -43.4 |
-| ss_hot | 9 | 1.60 | 183.3 | 7.92 | -44.1 |
-| ss_hot | 9 | 1.70 | 207.1 | 7.74 | -45.8 |
-| ss_hot | 9 | 1.80 | 230.3 | 7.52 | -47.6 |
-| ff_hot | 6 | 1.20 | 143.5 | 6.88 | -37.0 |
-| ff_hot | 6 | 1.30 | 169.9 | 7.14 | -37.4 |
-| ff_hot | 6 | 1.40 | 196.6 | 7.06 | -39.2 |
-| ff_hot | 6 | 1.50 | 222.9 | 6.91 | -41.0 |
-| ff_hot | 6 | 1.60 | 249.3 | 6.68 | -43.1 |
-| ff_hot | 6 | 1.70 | 276.3 | 6.39 | -45.2 |
-| ff_hot | 6 | 1.80 | 303.2 | 6.12 | -47.2 |
+| tt | 7 | 1.20 | 89.2 | 4.65 | -34.5 |
+| tt | 7 | 1.30 | 121.3 | 5.76 | -37.8 |
+| tt | 7 | 1.40 | 154.7 | 6.75 | -40.7 |
+| tt | 7 | 1.50 | 186.3 | 7.53 | -42.3 |
+| tt | 7 | 1.60 | 217.3 | 7.92 | -43.2 |
+| tt | 7 | 1.70 | 249.1 | 7.99 | -44.8 |
+| tt | 7 | 1.80 | 280.6 | 7.98 | -47.0 |
+| ss_cold | 8 | 1.20 | 28.5 | 3.16 | -28.4 |
+| ss_cold | 8 | 1.30 | 52.5 | 3.94 | -27.0 |
+| ss_cold | 8 | 1.40 | 94.3 | 5.46 | -27.9 |
+| ss_cold | 8 | 1.50 | 134.4 | 6.95 | -30.2 |
+| ss_cold | 8 | 1.60 | 173.5 | 7.78 | -36.9 |
+| ss_cold | 8 | 1.70 | 212.4 | 8.06 | -40.0 |
+| ss_cold | 8 | 1.80 | 249.4 | 8.08 | -43.4 |
+| ss_hot | 8 | 1.20 | 79.5 | 4.92 | -35.9 |
+| ss_hot | 8 | 1.30 | 106.0 | 5.88 | -41.5 |
+| ss_hot | 8 | 1.40 | 132.7 | 6.71 | -45.7 |
+| ss_hot | 8 | 1.50 | 157.5 | 7.37 | -45.1 |
+| ss_hot | 8 | 1.60 | 181.3 | 7.78 | -44.7 |
+| ss_hot | 8 | 1.70 | 204.7 | 7.92 | -45.3 |
+| ss_hot | 8 | 1.80 | 227.5 | 8.00 | -46.2 |
+| ff_hot | 6 | 1.20 | 141.8 | 6.54 | -38.5 |
+| ff_hot | 6 | 1.30 | 167.8 | 7.15 | -37.5 |
+| ff_hot | 6 | 1.40 | 194.0 | 7.47 | -37.9 |
+| ff_hot | 6 | 1.50 | 219.8 | 7.71 | -38.3 |
+| ff_hot | 6 | 1.60 | 245.6 | 7.83 | -39.0 |
+| ff_hot | 6 | 1.70 | 272.0 | 7.86 | -39.8 |
+| ff_hot | 6 | 1.80 | 298.2 | 7.90 | -40.6 |
 
 ## Output noise spectrum at tt
 
@@ -115,17 +116,17 @@ The trimmed filter at tt. Each transconductor's noise is taken as white at its 2
 
 | Frequency (MHz) | output noise (nV/rtHz) | gain (dB) | input noise (nV/rtHz) |
 |---|---|---|---|
-| 150 | 22.3 | -1.89 | 27.76 |
-| 160 | 27.7 | 0.31 | 26.77 |
-| 170 | 36.3 | 2.92 | 25.93 |
-| 180 | 50.9 | 6.11 | 25.19 |
-| 190 | 74.3 | 9.62 | 24.56 |
-| 200 | 83.7 | 10.86 | 24.00 |
-| 210 | 61.1 | 8.29 | 23.50 |
-| 220 | 42.5 | 5.30 | 23.06 |
-| 230 | 31.7 | 2.90 | 22.67 |
-| 240 | 25.1 | 1.00 | 22.33 |
-| 250 | 20.7 | -0.54 | 22.01 |
+| 150 | 22.0 | -2.04 | 27.82 |
+| 160 | 27.3 | 0.16 | 26.82 |
+| 170 | 35.8 | 2.78 | 25.96 |
+| 180 | 50.2 | 5.99 | 25.21 |
+| 190 | 73.5 | 9.52 | 24.56 |
+| 200 | 82.8 | 10.76 | 23.99 |
+| 210 | 60.0 | 8.15 | 23.48 |
+| 220 | 41.7 | 5.15 | 23.03 |
+| 230 | 31.0 | 2.74 | 22.64 |
+| 240 | 24.5 | 0.84 | 22.28 |
+| 250 | 20.3 | -0.70 | 21.96 |
 
 ## Q after trim over temperature
 
@@ -136,9 +137,9 @@ model's rails are ideal, so the supply enters only through the transistor runs.
 
 | Process | code, model / transistors | Q at -20 C, model | transistors | Q at 27 C, model | transistors | Q at 85 C, model | transistors |
 |---|---|---|---|---|---|---|---|
-| tt | 8 / 7 | 7.73 | 7.48 | 8.02 | 7.82 | 7.65 | 7.54 |
-| ss_cold | 9 / 9 | 7.53 | 7.76 | 7.94 | 8.16 | 7.79 | 7.99 |
-| ff_hot | 7 / 6 | 8.03 | 7.80 | 8.07 | 7.92 | 7.29 | 7.24 |
+| tt | 8 / 7 | 7.87 | 7.64 | 8.09 | 7.88 | 8.16 | 7.99 |
+| ss_cold | 8 / 8 | 7.98 | 8.37 | 7.91 | 8.13 | 7.89 | 8.05 |
+| ff_hot | 7 / 6 | 7.73 | 7.53 | 8.03 | 7.88 | 7.82 | 7.73 |
 
 ## Monte Carlo of Q after trim
 
@@ -153,14 +154,14 @@ figure.
 
 | Figure | Model | Transistors (the same runs) |
 |---|---|---|
-| Q after trim | 7.73 to 8.29 | 7.95 to 8.16 |
-| Q mean and sigma | 7.993, 0.126 |  |
-| kept code | 2 to 14 | 6 to 9 |
+| Q after trim | 7.64 to 8.22 | 7.88 to 8.18 |
+| Q mean and sigma | 7.988, 0.123 |  |
+| kept code | 3 to 15 | 5 to 11 |
 | yield inside 6.5 to 9.5 | 100.0 % |  |
 
-| Kept code | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Samples | 1 | 7 | 9 | 14 | 38 | 31 | 36 | 28 | 40 | 26 | 16 | 3 | 1 |
+| Kept code | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Samples | 4 | 11 | 14 | 31 | 33 | 34 | 44 | 31 | 35 | 8 | 4 | 1 |
 
 ## Failures
 
