@@ -200,9 +200,10 @@ rows below are what they found.
        while the unit's trip point moves with their ratio.
      - high
      - The crossing runs hold six skew corners. The offset generator is steered by the replica's
-       trip point (see the section below) and the ladder is recentred. At fs, 85 C the trim bench
-       now gives 10.29 dB with Q 7.39 (a change of -0.47 from the trim) and the system bench
-       10.08 dB, so that skew is a sign-off corner with rows of its own for both gains.
+       trip point (see the section below) and the ladder is recentred. At fs, 85 C the sign-off run
+       now gives 10.32 dB with Q 7.42 in the trim bench and 10.11 dB in the system bench, so that
+       skew is a sign-off corner with rows of its own for both gains. The design's own margin of
+       10.5 dB is missed there and stands in the pending list with three attempts.
      - make crossings; the fs_hot corner of the whole filter's sign-off, rows gain_f0_fs_hot and
        function_fs_hot
    * - f0 at vtune 1.8 V at ss_hot (233.3 MHz against 220) rested on parts that no run saw: the

@@ -50,40 +50,75 @@ binds at one corner, and the logic and flow rows, which time their own corners, 
 
 `signoff run signoff/gmc_bpf.toml` ended **SIGNOFF PASS**.
 
-| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
-|---|---|---|---|---|---|---|---|---|
-| f0_tune_low | at most 180 | MHz | 88.47 | 24.51 | 79.4 | 143.8 | tuning bench, extracted core, other blocks schematic | met |
-| f0_tune_high | at least 220 | MHz | 288.2 | 255.3 | 233.3 | 307.7 | tuning bench, extracted core, other blocks schematic | met |
-| q_trimmed | 6.5 to 9.5 |  | 7.819 | 7.76 | 7.995 | 7.241 | trim bench, extracted core, other blocks schematic | met |
-| q_trimmed_mismatch | 6.5 to 9.5 |  | 7.947 to 8.163 | 7.453 to 7.67 | 7.732 to 7.954 | 7.155 to 7.408 | trim bench, extracted core, other blocks schematic, 10 samples a corner | met |
-| gain_f0 | 10 to 14 | dB | 11.15 | 11.23 | 11.35 | 10.36 | trim bench, extracted core, other blocks schematic | met |
-| noise_input | at most 30 | nV/rtHz | 24.03 | 21.93 | 26.03 | 26.66 | noise bench, extracted core, other blocks schematic | met |
-| noise_regulator_share | at most 10 | % | 0.0001 to 0.00062 |  |  |  | noise bench, extracted core, other blocks schematic, 10 samples a corner | met |
-| im3_typical | at most -40 | dBc | -41.14 |  |  |  | im3 bench, extracted core, other blocks schematic | met |
-| im3_corners (stretch) | at most -40 | dBc | -41.14 | -37.12 | -43.66 | -40.28 | im3 bench, extracted core, other blocks schematic | missed, gates nothing |
-| pm_tune | at least 45 | deg | 65.72 | 67.48 | 67.67 | 59.97 | stability bench, extracted core, other blocks schematic | met |
-| pm_aux | at least 45 | deg | 73.46 | 66.24 | 79.46 | 73.4 | stability bench, extracted core, other blocks schematic | met |
-| startup_settle | at most 20 | us | 10.47 | 15.43 | 13.41 | 7.783 | startup bench, extracted core, other blocks schematic | met |
-| startup_peak | at most 1.95 | V | 1.814 | 1.814 | 1.814 | 1.818 | startup bench, extracted core, other blocks schematic | met |
-| power | at most 10 | mW | 8.639 |  |  |  | power bench, extracted core, other blocks schematic | met |
-| function_typical | 10 to 14 | dB | 10.98 |  |  |  | system bench, extracted core, other blocks schematic | met |
-| function_corners | 10 to 14 | dB | 10.98 | 11.03 | 11.17 | 10.16 | system bench, extracted core, other blocks schematic | met |
-| model_f0 | at most 2 | % | 1.673 | 1.464 | 1.352 | 1.781 | model bench, model against the extracted core | met |
-| logic_bench | at most 0 |  | 0 |  |  |  | logic bench, RTL in Icarus | met |
-| logic_reset | at most 0 |  | 0 |  |  |  | logic bench, RTL in Icarus | met |
-| flow_setup_slow | at least 0 | ns | 10.18 |  |  |  | flow bench, routed qtrim, OpenSTA | met |
-| flow_hold_slow | at least 0 | ns | 0.21 |  |  |  | flow bench, routed qtrim, OpenSTA | met |
-| flow_setup_fast | at least 0 | ns | 12.9 |  |  |  | flow bench, routed qtrim, OpenSTA | met |
-| flow_hold_fast | at least 0 | ns | 0.46 |  |  |  | flow bench, routed qtrim, OpenSTA | met |
-| flow_derate | at least 5 | % | 5 |  |  |  | flow bench, routed qtrim, OpenSTA | met |
-| flow_drc | at most 0 |  | 0 |  |  |  | flow bench, routed qtrim, OpenSTA | met |
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| f0_tune_low | at most 180 | MHz | 87.56 | 24.01 | 78.57 | 142.1 | 127.7 | tuning bench, drawn blocks extracted, other blocks schematic | met |
+| f0_tune_high | at least 220 | MHz | 284.5 | 252.1 | 230.3 | 302.8 | 276.3 | tuning bench, drawn blocks extracted, other blocks schematic | met |
+| q_trimmed | 6.5 to 9.5 |  | 7.882 | 8.372 | 8.053 | 7.725 | 7.416 | trim bench, drawn blocks extracted, other blocks schematic | met |
+| q_trimmed_mismatch | 6.5 to 9.5 |  | 7.876 to 8.183 | 7.739 to 8.443 | 7.612 to 8.277 | 7.654 to 7.981 |  | trim bench, drawn blocks extracted, other blocks schematic, 10 samples a corner | met |
+| gain_f0 | 10 to 14 | dB | 11.06 | 11.71 | 11.26 | 10.77 | 10.32 | trim bench, drawn blocks extracted, other blocks schematic | met |
+| noise_input | at most 30 | nV/rtHz | 24.02 | 21.94 | 26.04 | 26.66 | 26.66 | noise bench, drawn blocks extracted, other blocks schematic | met |
+| noise_regulator_share | at most 10 | % | 5.218e-05 to 0.000558 |  |  |  |  | noise bench, drawn blocks extracted, other blocks schematic, 10 samples a corner | met |
+| im3_typical | at most -40 | dBc | -41.27 |  |  |  |  | im3 bench, drawn blocks extracted, other blocks schematic | met |
+| im3_corners (stretch) | at most -40 | dBc | -41.27 | -35.76 | -43.76 | -38.97 | -38.03 | im3 bench, drawn blocks extracted, other blocks schematic | missed, gates nothing |
+| pm_tune | at least 45 | deg | 65.8 | 67.54 | 67.8 | 60.1 | 57.64 | stability bench, drawn blocks extracted, other blocks schematic | met |
+| pm_aux | at least 45 | deg | 72.97 | 65.9 | 79.03 | 73.93 | 73.71 | stability bench, drawn blocks extracted, other blocks schematic | met |
+| startup_settle | at most 20 | us | 10.6 | 13.24 | 14.14 | 8.345 | 13.81 | startup bench, drawn blocks extracted, other blocks schematic | met |
+| startup_peak | at most 1.95 | V | 1.817 | 1.819 | 1.816 | 1.831 | 1.84 | startup bench, drawn blocks extracted, other blocks schematic | met |
+| power | at most 10 | mW | 8.987 |  |  |  |  | power bench, drawn blocks extracted, other blocks schematic | met |
+| function_typical | 10 to 14 | dB | 10.89 |  |  |  |  | system bench, drawn blocks extracted, other blocks schematic | met |
+| function_corners | 10 to 14 | dB | 10.89 | 11.51 | 11.07 | 10.56 | 10.11 | system bench, drawn blocks extracted, other blocks schematic | met |
+| model_f0 | at most 2 | % | 1.681 | 1.468 | 1.351 | 1.788 | 1.65 | model bench, model against the extracted core | met |
+| logic_bench | at most 0 |  | 0 |  |  |  |  | logic bench, RTL in Icarus | met |
+| logic_reset | at most 0 |  | 0 |  |  |  |  | logic bench, RTL in Icarus | met |
+| flow_setup_slow | at least 0 | ns | 10.18 |  |  |  |  | flow bench, routed qtrim, OpenSTA | met |
+| flow_hold_slow | at least 0 | ns | 0.2043 |  |  |  |  | flow bench, routed qtrim, OpenSTA | met |
+| flow_setup_fast | at least 0 | ns | 12.9 |  |  |  |  | flow bench, routed qtrim, OpenSTA | met |
+| flow_hold_fast | at least 0 | ns | 0.4566 |  |  |  |  | flow bench, routed qtrim, OpenSTA | met |
+| flow_derate | at least 5 | % | 5.198 |  |  |  |  | flow bench, routed qtrim, OpenSTA | met |
+| flow_drc | at most 0 |  | 0 |  |  |  |  | flow bench, routed qtrim, OpenSTA | met |
+| gain_f0_fs_hot | 10 to 14 | dB |  |  |  |  | 10.32 | trim bench, drawn blocks extracted, other blocks schematic | met |
+| function_fs_hot | 10 to 14 | dB |  |  |  |  | 10.11 | system bench, drawn blocks extracted, other blocks schematic | met |
+| release_threshold | at most 2.9 | V | 2.476 | 2.438 | 2.568 | 2.57 | 2.813 | brownout bench, drawn blocks extracted, other blocks schematic | met |
+| brownout_hysteresis | at least 0.1 | V | 0.164 | 0.1521 | 0.1665 | 0.1593 | 0.1641 | brownout bench, drawn blocks extracted, other blocks schematic | met |
+| droop_shift | at most 1 | % | 0.166 | 0.05 | 0.061 | 0.309 | 0.069 | startup bench, drawn blocks extracted, other blocks schematic | met |
+| droop_recovery | at most 20 | us | 0 | 0 | 0 | 0 | 8.455 | startup bench, drawn blocks extracted, other blocks schematic | met |
 
 `signoff run signoff/gmc_resonator.toml` ended **SIGNOFF PASS**.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_f0_low | at most 180 | MHz | 87.05 | 24.15 | 78.05 | 141.8 | core bench, extracted core alone | met |
-| core_f0_high | at least 220 | MHz | 284.6 | 252.7 | 230.2 | 303.4 | core bench, extracted core alone | met |
+| core_f0_low | at most 180 | MHz | 86.35 | 23.64 | 77.43 | 140.5 | core bench, extracted core alone | met |
+| core_f0_high | at least 220 | MHz | 281.5 | 249.4 | 227.7 | 299.6 | core bench, extracted core alone | met |
+
+`signoff run signoff/input_coupler.toml` ended **SIGNOFF PASS**.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| coupler_k_in | at least 0.94 |  | 0.9678 | 0.9726 | 0.9717 | 0.9633 | coupler bench, extracted coupler, gm1 load schematic | met |
+
+`signoff run signoff/divider.toml` ended **SIGNOFF PASS**.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| divider_ratio_hi | -0.2 to 0.2 | % | -0.07886 to 0.0416 |  |  |  | divider bench, extracted divider, tuning loop schematic, 10 samples a corner | met |
+| divider_ratio_lo | -0.2 to 0.2 | % | -0.1143 to 0.1187 |  |  |  | divider bench, extracted divider, tuning loop schematic, 10 samples a corner | met |
+
+`signoff run signoff/trim_ladder.toml` ended **SIGNOFF PASS**.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| ladder_ratio_code8 | 0.3375 to 0.341 |  | 0.3392 | 0.3393 | 0.3393 | 0.3391 | ladder bench, extracted ladder alone | met |
+| ladder_span_low | 0.0049 to 0.0089 |  | 0.006984 | 0.00697 | 0.006814 | 0.006992 | ladder bench, extracted ladder alone | met |
+| ladder_span_high | 0.0039 to 0.0081 |  | 0.006328 | 0.006318 | 0.006176 | 0.006334 | ladder bench, extracted ladder alone | met |
+| ladder_flatness | at most 4 | % | 1.66 | 2.201 | 2.169 | 2.115 | ladder bench, extracted ladder alone | met |
+
+`signoff run signoff/offset_generator.toml` ended **SIGNOFF PASS**.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| generator_out | -0.5 to 0.7 | uA | 0.08693 | -0.2259 | 0.08416 | -0.004126 | generator bench, extracted generator alone | met |
+| generator_out_mismatch | -0.11 to 0.27 | uA | -0.01745 to 0.1705 |  |  |  | generator bench, extracted generator alone, 10 samples a corner | met |
 
 <!-- end of results table -->
 
@@ -169,7 +204,51 @@ The table below is generated by doc/results.py (`make results`) from the sign-of
 last `make check`. Check gives each check's wall seconds as the sign-off tool reports them. For
 each bench it gives the number of runs (corners and mismatch samples), the longest run and the sum
 of its runs in wall seconds, taken from the files of each run's folder. Every run is one ngspice
-thread, so the sum is close to the bench's CPU time.
+thread, so the sum is close to the bench's CPU time. The CI run that made the table (`.ci/run` on a
+clean clone with an empty HOME, 8 cores) took 39.1 minutes of wall time and 234 CPU minutes,
+above the 30-minute budget, which signoff/pending lists.
 
 <!-- run times: generated by doc/results.py from build/signoff; do not edit -->
+
+| Configuration | Check or bench | Runs | Longest run (s) | Sum of runs (s) | Check (s) |
+|---|---|---|---|---|---|
+| gmc_bpf | spec |  |  |  | 1574 |
+| gmc_bpf | faults |  |  |  | 693 |
+| gmc_bpf | brownout bench | 5 | 0 | 2 |  |
+| gmc_bpf | flow bench | 1 | 66 | 66 |  |
+| gmc_bpf | im3 bench | 5 | 248 | 1072 |  |
+| gmc_bpf | logic bench | 1 | 0 | 0 |  |
+| gmc_bpf | model bench | 5 | 195 | 657 |  |
+| gmc_bpf | noise bench | 15 | 132 | 1238 |  |
+| gmc_bpf | power bench | 1 | 112 | 112 |  |
+| gmc_bpf | stability bench | 5 | 177 | 778 |  |
+| gmc_bpf | startup bench | 5 | 208 | 921 |  |
+| gmc_bpf | system bench | 5 | 215 | 865 |  |
+| gmc_bpf | trim bench | 45 | 269 | 6449 |  |
+| gmc_bpf | tuning bench | 5 | 15 | 61 |  |
+| gmc_bpf | logic bench under fault decode_off_by_one | 1 | 0 | 0 |  |
+| gmc_bpf | model bench under fault inv1_pmos_length | 5 | 279 | 1175 |  |
+| gmc_bpf | stability bench under fault miller_node | 5 | 158 | 623 |  |
+| gmc_resonator | drc |  |  |  | 11 |
+| gmc_resonator | lvs |  |  |  | 5 |
+| gmc_resonator | pex |  |  |  | 4 |
+| gmc_resonator | spec |  |  |  | 14 |
+| gmc_resonator | faults |  |  |  | 9 |
+| gmc_resonator | core bench | 4 | 9 | 33 |  |
+| input_coupler | drc |  |  |  | 6 |
+| input_coupler | spec |  |  |  | 2 |
+| input_coupler | coupler bench | 4 | 1 | 2 |  |
+| divider | drc |  |  |  | 6 |
+| divider | lvs |  |  |  | 1 |
+| divider | spec |  |  |  | 2 |
+| divider | divider bench | 10 | 1 | 4 |  |
+| trim_ladder | drc |  |  |  | 8 |
+| trim_ladder | lvs |  |  |  | 2 |
+| trim_ladder | pex |  |  |  | 2 |
+| trim_ladder | spec |  |  |  | 5 |
+| trim_ladder | ladder bench | 4 | 3 | 8 |  |
+| offset_generator | drc |  |  |  | 4 |
+| offset_generator | spec |  |  |  | 2 |
+| offset_generator | generator bench | 14 | 1 | 10 |  |
+
 <!-- end of run times -->

@@ -347,6 +347,22 @@ with the same code, Q and gain, and ss_cold and ff_hot gave the same figures as 
 (`signoff sim signoff/gmc_bpf.toml trim --corner tt,ss_cold,ff_hot --samples 0`, schematic
 offset generator).
 
+## CI time
+
+The CI run before this design's changes took 40.5 minutes, 18 of them in the faults, where the
+Miller fault's stability run at ss_cold spent about 2.5 minutes on each fallback transient. Three
+changes cut the time: the stability bench converges its operating point with a 10 Gohm shunt on
+every node (Miller fault at ss_cold with vccd at 0), the trim retunes by secant steps from the
+first code-8 tune (Trim time per run), and the filter session's fallback transient runs 50 us
+instead of 200 us (Operating point taken from a transient). In the same period fs_hot became a
+fifth sign-off corner and the offset generator a sixth configuration. The CI run of the present
+design took 39.1 minutes (234 CPU minutes): 1574 s for the rows of gmc_bpf, with 45 trims of
+about 143 s each under full load, and 693 s for its faults, where the INV1 fault's model bench
+trims at five corners in few parallel runs. The README's run-time table has each bench. Ten
+mismatch samples at four corners are the specification's, so the next lever is the trim itself.
+A code change still reloads the deck, which costs about 2.5 s a step and could become an alter of
+two select sources; it was written but not run, and is not in the design.
+
 ## Core wiring load ten times the estimate
 
 The first drawn core (two rows of 13 slots, 215 x 75 um) extracted with 290 fF of wiring on each
