@@ -168,6 +168,13 @@ proc dummy_cap {shape x y} {
     }
 }
 
+# cap a dummy and run both its strips to a rail
+proc tie_dummy {shape x y rail_y} {
+    dummy_cap $shape $x $y
+    strip_to $shape [source_x $shape $x] $y $rail_y
+    strip_to $shape [drain_x $shape $x] $y $rail_y
+}
+
 # tie a row's left ring to a track or strap, from the ring's own metal
 proc ring_to {shape left y track} {
     vertical m1 $left $y $track 0.26
@@ -189,9 +196,7 @@ foreach letter $tail_row x $tail_x {
     set drain [drain_x $tail_shape $x]
     switch $letter {
         x {
-            dummy_cap $tail_shape $x $tail_y
-            strip_to $tail_shape $source $tail_y $track_y(c_vss)
-            strip_to $tail_shape $drain $tail_y $track_y(c_vss)
+            tie_dummy $tail_shape $x $tail_y $track_y(c_vss)
             reach c_vss $source
             reach c_vss $drain
         }
@@ -228,9 +233,7 @@ foreach letter $pair_row x $pair_x {
     set source [source_x $pair_shape $x]
     set drain [drain_x $pair_shape $x]
     if {$letter eq "x"} {
-        dummy_cap $pair_shape $x $pair_y
-        strip_to $pair_shape $source $pair_y $track_y(c_vss)
-        strip_to $pair_shape $drain $pair_y $track_y(c_vss)
+        tie_dummy $pair_shape $x $pair_y $track_y(c_vss)
         reach c_vss $source
         reach c_vss $drain
         continue
@@ -279,9 +282,7 @@ proc pmos_row {shape pattern centres y} {
         set drain [drain_x $shape $x]
         switch $letter {
             x {
-                dummy_cap $shape $x $y
-                strip_to $shape $source $y $rail_strap_y
-                strip_to $shape $drain $y $rail_strap_y
+                tie_dummy $shape $x $y $rail_strap_y
             }
             l - r {
                 set net [expr {$letter eq "l" ? "load" : "trip"}]
