@@ -502,8 +502,9 @@ def solve_rising(function, low, high, target, tolerance, max_count):
 def solve_secant(function, start, slope, target, tolerance, max_count, bounds):
     """Input at which a rising function reaches target, by secant steps from a start and a slope.
 
-    Returns (input, value, count). Fails when a step leaves bounds, the slope is
-    not positive, or max_count evaluations do not reach the tolerance.
+    Returns (input, value, count, slope), the slope being that of the last two
+    points, or the given one after a single point. Fails when a step leaves bounds,
+    the slope is not positive, or max_count evaluations do not reach the tolerance.
     """
     point = start
     value = function(point) - target
@@ -521,7 +522,7 @@ def solve_secant(function, start, slope, target, tolerance, max_count, bounds):
         if step != point:
             slope = (next_value - value) / (step - point)
         point, value = step, next_value
-    return point, value + target, count
+    return point, value + target, count, slope
 
 
 def nearest_code(inverse_q, codes, target_q):
@@ -697,23 +698,13 @@ class Filter:
                 return found[vtune]["f0"]
 
             try:
-                vtune, _, _ = solve_secant(fine_f0, near, self.slope, TARGET_F0, F0_TOLERANCE,
-                                           SECANT_COUNT, VTUNE_RANGE)
-                self.slope = self.secant_slope(found)
+                vtune, _, count, slope = solve_secant(fine_f0, near, self.slope, TARGET_F0, F0_TOLERANCE,
+                                                      SECANT_COUNT, VTUNE_RANGE)
+                self.slope = slope if count > 1 and slope > 0 else F0_SLOPE
                 return vtune, found[vtune]
             except (SearchError, ValueError) as error:
                 log(f"secant from {near:.4f} V gave up: {error}")
         return self.bracketed_tune(near)
-
-    @staticmethod
-    def secant_slope(found):
-        """Slope of f0 over vtune from the last two points of a secant search."""
-        points = list(found.items())[-2:]
-        if len(points) < 2:
-            return F0_SLOPE
-        (v0, r0), (v1, r1) = points
-        slope = (r1["f0"] - r0["f0"]) / (v1 - v0) if v1 != v0 else 0.0
-        return slope if slope > 0 else F0_SLOPE
 
     def bracketed_tune(self, near=None):
         """vtune for f0 at the target, first within 80 mV of a known point."""

@@ -27,15 +27,17 @@ def test_solve_rising_stops_at_its_count():
 
 
 def test_solve_secant_finds_known_root_from_a_near_point():
-    point, value, count = filter_bench.solve_secant(f0_of_vtune, 1.52, 120.0, 200.0, 0.01, 6, (1.2, 1.8))
+    point, value, count, slope = filter_bench.solve_secant(f0_of_vtune, 1.52, 120.0, 200.0, 0.01, 6,
+                                                              (1.2, 1.8))
     assert point == pytest.approx(1.5, abs=1e-4)
     assert value == pytest.approx(200.0, abs=0.01)
     assert count <= 4
+    assert slope == pytest.approx(150.0, rel=0.01)
 
 
 def test_solve_secant_takes_one_evaluation_at_the_root():
     calls = []
-    point, _, count = filter_bench.solve_secant(lambda x: calls.append(x) or f0_of_vtune(x), 1.5, 150.0,
+    point, _, count, _ = filter_bench.solve_secant(lambda x: calls.append(x) or f0_of_vtune(x), 1.5, 150.0,
                                                 200.0, 0.01, 6, (1.2, 1.8))
     assert (point, count, calls) == (1.5, 1, [1.5])
 
