@@ -95,18 +95,16 @@ crossings: all
 		--corner sf_cold,sf_hot,fs_cold,fs_hot,sf_typical,fs_typical || status=1; \
 	exit $$status
 
-# each drawn leaf's own bench at the process skews, outside CI
+# each drawn block's own bench at the process skews, outside CI
 LEAF_SKEWS := sf_cold,sf_hot,sf_typical,fs_cold,fs_hot,fs_typical
+LEAF_BENCHES := input_coupler:coupler divider:divider trim_ladder:ladder offset_generator:generator gmc_resonator:core
 
 leaf-crossings: all
-	signoff sim benches/input_coupler_crossings.toml coupler --corner $(LEAF_SKEWS) --samples 0 -j 2 \
-		--out build/signoff/leaf_crossings/input_coupler
-	signoff sim benches/divider_crossings.toml divider --corner $(LEAF_SKEWS) --samples 0 -j 2 \
-		--out build/signoff/leaf_crossings/divider
-	signoff sim benches/trim_ladder_crossings.toml ladder --corner $(LEAF_SKEWS) --samples 0 -j 2 \
-		--out build/signoff/leaf_crossings/trim_ladder
-	signoff sim benches/offset_generator_crossings.toml generator --corner $(LEAF_SKEWS) --samples 0 -j 2 \
-		--out build/signoff/leaf_crossings/offset_generator
+	@for pair in $(LEAF_BENCHES); do \
+		block=$${pair%%:*}; bench=$${pair##*:}; \
+		signoff sim benches/$${block}_crossings.toml $$bench --corner $(LEAF_SKEWS) --samples 0 -j 2 \
+			--out build/signoff/leaf_crossings/$$block || exit 1; \
+	done
 
 # trim of 100 mismatch samples at tt, outside CI
 mismatch: all

@@ -174,7 +174,7 @@ records, failures too:
 |---|---|
 | `make drift` | the trim bench at tt, ss_cold and ff_hot, each at -20, 27 and 85 C |
 | `make crossings` | the filter's benches at the crossings of the ranges (benches/crossings.toml) |
-| `make leaf-crossings` | each drawn leaf's own bench (coupler, divider, ladder and generator) at the process skews sf and fs, from benches/input_coupler_crossings.toml, benches/divider_crossings.toml, benches/trim_ladder_crossings.toml and benches/offset_generator_crossings.toml |
+| `make leaf-crossings` | each drawn block's own bench (coupler, divider, ladder, generator and the core bench) at the process skews sf and fs, from benches/NAME_crossings.toml, which add the skew corners of benches/skews_low_passives.toml or benches/skews_paired.toml to the block's configuration |
 | `make mismatch` | the trim bench with 100 mismatch samples at tt |
 | `make guide` | the datasheet's pin, code-settling, power, brownout, startup and stability runs at the five sign-off corners of the whole filter (tt, ss_cold, ss_hot, ff_hot and fs_hot), each into its own folder under build/signoff/guide |
 | `make curves` | the datasheet's curves (benches/curves.toml): the tuning law at the four corners, Q against the trim code, the noise spectrum and IM3 against tone level at tt, each into its own folder under build/signoff/curves |
