@@ -347,6 +347,12 @@ with the same code, Q and gain, and ss_cold and ff_hot gave the same figures as 
 (`signoff sim signoff/gmc_bpf.toml trim --corner tt,ss_cold,ff_hot --samples 0`, schematic
 offset generator).
 
+A 10 Gohm shunt on every node, which lets the stability bench converge, was tried in the filter
+session to spare the fallback transients at ss_cold. It did not spare them (five and six on two
+samples), and it moved the nominal ss_cold trim from code 8 to code 7 and Q from 8.37 to 7.94, so
+it is not used there (`signoff sim signoff/gmc_bpf.toml trim --corner ss_cold --samples 2` on a
+scratch copy).
+
 ## CI time
 
 The CI run before this design's changes took 40.5 minutes, 18 of them in the faults, where the
@@ -362,6 +368,19 @@ trims at five corners in few parallel runs. The README's run-time table has each
 mismatch samples at four corners are the specification's, so the next lever is the trim itself.
 A code change still reloads the deck, which costs about 2.5 s a step and could become an alter of
 two select sources; it was written but not run, and is not in the design.
+
+## Changed blocks at the process skews
+
+Each block changed for the steered offset generator ran its own shortest bench at the six skews
+(sf and fs at -20 C, 85 C and 27 C) after the changes, drawn blocks extracted. `make
+leaf-crossings` gave core_f0_high of 246.5 MHz at the worst skew (sf_hot) and core_f0_low of
+126.2 MHz at fs_hot (core bench, C2 at 7.05 um), the ladder's code 8 ratio 0.33909 to 0.33929, its
+spans 0.00685 to 0.00712 and 0.00621 to 0.00646 and its flatness error at most 2.68 % (recentred
+ladder), the generator's output current -0.434 to 0.192 uA, and the coupler's k_in at least
+0.963. The brownout bench of the thirteen-unit soft start (`signoff sim benches/crossings.toml
+brownout --corner sf_cold,sf_hot,fs_cold,fs_hot,sf_typical,fs_typical`, schematic) put the
+release at 2.40 to 2.81 V and the hysteresis at 0.150 to 0.171 V. Every figure lies inside the
+rows that bound it at the sign-off corners.
 
 ## Core wiring load ten times the estimate
 
@@ -710,6 +729,11 @@ against 230.2). The model bench still agrees, with f0 errors of 1.68 % at tt and
 ff_hot (`signoff sim signoff/gmc_bpf.toml model --corner tt,ff_hot --samples 0`). The bottom
 plate follows the MIM area, which k_in and the gain at ff_hot fix, so the coupler cannot give the
 capacitance back. Recentring C2 on the larger node 1 load is the remaining lever.
+
+C2 went from 7.2 to 7.05 um a side (layout/gmc_resonator.tcl and spice/gmc_resonator.spice), which
+gives f0 at vtune 1.8 V of 230.3 MHz at ss_hot in the CI run's tuning bench, with the offset
+generator and the ladder drawn as well. A smaller C2 lowers the gain by the square root of C2 over
+C1, so C2 sits at the smallest value that holds the target.
 
 ### Failures on the way
 
