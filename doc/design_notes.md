@@ -361,9 +361,9 @@ changes cut the time: the stability bench converges its operating point with a 1
 every node (Miller fault at ss_cold with vccd at 0), the trim retunes by secant steps from the
 first code-8 tune (Trim time per run), and the filter session's fallback transient runs 50 us
 instead of 200 us (Operating point taken from a transient). In the same period fs_hot became a
-fifth sign-off corner and the offset generator a sixth configuration. The CI run of the present
-design took 39.1 minutes (234 CPU minutes): 1574 s for the rows of gmc_bpf, with 45 trims of
-about 143 s each under full load, and 693 s for its faults, where the INV1 fault's model bench
+fifth sign-off corner and the offset generator a sixth configuration. Two CI runs of the present
+design took 39.1 and 44.5 minutes (234 and 266 CPU minutes). In the first, 1574 s went to the rows
+of gmc_bpf, with 45 trims of about 143 s each under full load, and 693 s to its faults, where the INV1 fault's model bench
 trims at five corners in few parallel runs. The README's run-time table has each bench. Ten
 mismatch samples at four corners are the specification's, so the next lever is the trim itself.
 A code change still reloads the deck, which costs about 2.5 s a step and could become an alter of
