@@ -6,8 +6,9 @@ PYTHON ?= python3
 CELLS := nauta_ota nauta_ota_scaled input_coupler opamp rail_driver divider soft_start trim_ladder offset_generator bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/gmc_bpf.toml
-# every sign-off configuration: the drawn leaves and the core first, the whole filter last
-CONFIGS := input_coupler divider trim_ladder offset_generator gmc_resonator gmc_bpf
+# every sign-off configuration: the drawn leaves and the core first, then the whole filter as
+# signed off (drawn blocks extracted) and as its schematic
+CONFIGS := input_coupler divider trim_ladder offset_generator gmc_resonator gmc_bpf gmc_bpf_schematic
 CROSSINGS := benches/crossings.toml
 FLOW_CONFIG := flow/qtrim/config.mk
 FLOW_RESULTS := build/flow/results/sky130hd/qtrim/base

@@ -157,10 +157,12 @@ Magic script:
 
 Run the unit tests of the measurement code and then every sign-off run: the
 drawn leaves (signoff/input_coupler.toml, signoff/divider.toml, signoff/trim_ladder.toml and
-signoff/offset_generator.toml), the drawn core (signoff/gmc_resonator.toml) and the whole filter
-(signoff/gmc_bpf.toml). Each runs at the four corners of the specification (tt, ss_cold, ss_hot and
-ff_hot), and the whole filter also at fs_hot (fs, 85 C, 3.0 V, low R and C), the process skew where
-its gain keeps the least margin:
+signoff/offset_generator.toml), the drawn core (signoff/gmc_resonator.toml), the whole filter
+(signoff/gmc_bpf.toml) and its schematic view (signoff/gmc_bpf_schematic.toml), which runs the im3
+and noise benches with every block simulated from its schematic netlist, as the specification
+binds those two rows. Each runs at the four corners of the specification (tt, ss_cold, ss_hot and
+ff_hot), and the whole filter in both views also at fs_hot (fs, 85 C, 3.0 V, low R and C), the
+process skew where its gain keeps the least margin:
 
     make check
 
