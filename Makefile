@@ -19,7 +19,7 @@ CURVE_RUNS := build/signoff/curves
 
 all: netlists logic layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/lvs/gmc_resonator.spice
 
 # xschem exits 0 on some failures, so the netlist itself is checked
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -27,6 +27,13 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no subcircuit $* in $@"; exit 1; }
+
+# LVS netlist of the drawn core: its schematic without the estimated wire loads, which the
+# layout draws as wiring
+build/lvs/gmc_resonator.spice: spice/gmc_resonator.spice
+	@mkdir -p build/lvs
+	grep -v '^Cwire_' $< > $@
+	@grep -q '^xota_a1 ' $@ || { echo "no core devices in $@"; exit 1; }
 
 logic: build/qtrim.vvp
 

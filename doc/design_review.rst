@@ -288,6 +288,11 @@ rows below are what they found.
      - The datasheet is a user guide with those items, each figure stands once and names its run,
        and the fourth-order mode is described as planned.
      - the datasheet and the overview; no run
+   * - The core's schematic carried none of the drawn core's wiring, so the schematic view gave
+       IM3 of -38.1 dBc at tt.
+     - high
+     - Wire loads from the core's extraction, left out of its LVS netlist.
+     - im3_schematic, noise_input_schematic
 
 Plan beyond the specification
 -----------------------------

@@ -22,8 +22,8 @@ vdd is low, so the rails rise only once the regulators have headroom.
 
 Every figure in this datasheet is simulated. None comes from silicon. Each names the run that made
 it and says whether it comes from the model, the schematic or an extracted layout. The drawn
-blocks are simulated from their extracted netlists and every other block as its schematic (see
-What is drawn).
+blocks are simulated from their extracted netlists and every other block as its schematic, except
+in the schematic view, where every block is its schematic (see What is drawn).
 
 ## Pins
 
@@ -260,6 +260,17 @@ is capacitance only, at nominal wiring capacitance at every corner, and drops th
 resistance that the schematic devices carry, which makes the extracted core about 1 % fast in f0.
 Because the top level is not drawn, the wiring between the blocks is not in any figure.
 
+The core's schematic (spice/gmc_resonator.spice) carries the drawn core's wiring as estimated
+wire loads taken from its extraction, about 220 fF a side on node 1 and 165 fF on node 2, so a
+simulation of the schematic follows the extracted core. The LVS netlist that `make` writes leaves
+them out. The specification binds IM3 and noise on the schematic, so signoff/gmc_bpf_schematic.toml
+runs the im3 and noise benches with every block as its schematic, and its rows are in the results
+table of the gmc_bpf overview. `signoff sim signoff/gmc_bpf.toml BENCH --schematic` runs any other
+bench on the same view. On the schematic, f0 lies 0.2 to 0.6 % above the extracted filter at
+vtune 1.8 V and 1.1 to 2.7 % above it at 1.2 V (tuning bench at the five sign-off corners, both
+views), and the trim at tt reaches 200 MHz with vtune 5 mV lower. The schematics of the drawn
+leaves carry no wire loads, which signoff/pending lists.
+
 ## Characteristics
 
 The figures that the specification binds are in the results table of the gmc_bpf overview
@@ -277,6 +288,7 @@ loaded by the next section's input, and the inputs driven from 50 ohm a side.
 | input-referred noise at f0 | noise_input | noise |
 | regulator share of the output noise | noise_regulator_share | noise |
 | IM3 of two 20 mV tones at 200 and 202 MHz | im3_typical, im3_corners | im3 |
+| IM3 and input noise with every block as its schematic | im3_schematic, noise_input_schematic | im3, noise |
 | phase margin of the two regulator loops | pm_tune, pm_aux | stability |
 | start-up and supply droops | startup_settle, startup_peak, droop_shift, droop_recovery | startup |
 | soft start thresholds | release_threshold, brownout_hysteresis | brownout |

@@ -416,6 +416,52 @@ trim and im3 benches on the extracted core, one sample each, before the layout's
 of OTA_a and OTA_b. The sign-off figure of IM3 at tt is the im3_typical row of the results table
 (gmc_bpf overview, Results).
 
+## Schematic view without the core's wiring
+
+Once C1 and C2 were cut so that the drawn core's wiring stands in for most of their MIM, the
+core's schematic still held no wire load, because a drawn block's schematic must match its layout
+in LVS, which refuses ideal elements. Every sign-off bench simulated the extracted core, so
+nothing judged the schematic view on which the specification binds IM3 and noise. With every block
+as its schematic (signoff/gmc_bpf_schematic.toml, `signoff sim` of its im3 bench at tt) the trim
+kept code 5 and reached 200 MHz at vtune 1.434 V instead of 1.539 V, with less inverter overdrive,
+and IM3 at tt was -38.1 dBc against the -40 dBc of the specification. Input noise on that view
+reached 29.4 nV/rtHz at ff_hot (noise bench at the five sign-off corners), against 26.7 on the
+extracted core.
+
+The core's schematic (spice/gmc_resonator.spice) now carries the drawn core's wiring as 30
+estimated wire loads, taken from Magic's extraction of layout/gmc_resonator.tcl at nominal wiring
+capacitance: node 1 and node 2 a side to vss and both rails, each node's p-to-n coupling, node 1
+to node 2 on the same side and crossed, the gm1 inputs, and the rail straps. p and n are averaged,
+and the six couplings under 1 fF of the 36 that Magic extracts are left out. `make netlists`
+writes the LVS netlist (build/lvs/gmc_resonator.spice) without the Cwire lines, and
+signoff/gmc_resonator.toml matches the layout against it, so DRC and LVS are unchanged.
+signoff/gmc_bpf.toml names the schematic with its wire loads, so `--schematic` runs the same view
+as signoff/gmc_bpf_schematic.toml. The loads must be renewed when the core's layout changes.
+
+| Run | Schematic without wiring | Schematic with wire loads | Extracted core |
+|---|---|---|---|
+| im3 at tt: kept code, vtune at 200 MHz | 5, 1.434 V | 7, 1.534 V | 7, 1.539 V |
+| im3 at tt | -38.10 dBc | -41.52 dBc | -41.27 dBc |
+| noise, worst corner (ff_hot) | 29.43 nV/rtHz | 26.71 nV/rtHz | 26.66 nV/rtHz |
+| tuning, f0 at vtune 1.8 V, ss_hot | | 231.7 MHz | 230.3 MHz |
+| tuning, f0 at vtune 1.2 V, ff_hot | | 143.8 MHz | 142.1 MHz |
+| core bench, f0 at rail_tune 1.8 V, tt | 334.0 MHz | 282.0 MHz | 281.5 MHz |
+
+The schematic columns come from `signoff sim` of the im3 bench at tt and the noise bench at the
+five sign-off corners of signoff/gmc_bpf_schematic.toml, and of the tuning bench of
+signoff/gmc_bpf.toml with --schematic at the five corners. The core bench ran at the four corners
+and the six skews of benches/skews_paired.toml with the core as its schematic, once with and once
+without its wire loads (signoff/gmc_resonator.toml with --schematic, its core's schematic key set
+to spice/gmc_resonator.spice and to the LVS netlist in turn). The extracted column is the sign-off
+run of the results table for im3 and noise and `signoff sim` runs of the same commit for tuning
+and core. With the wire loads, f0 of the whole filter on the schematic lies 0.2 to 0.6 % above the
+extracted one at vtune 1.8 V and 1.1 to 2.7 % above it at 1.2 V over the five corners, and the
+core bench agrees within 0.5 % at rail_tune 1.8 V and 0.9 to 2.3 % at 1.2 V over the corners and
+skews, where f0 is steepest in the rail. The rest is not in the wiring, since the loads leave out
+under 1 fF a node, and it was not traced further. Every core row holds on the schematic at the
+skews (f0 at most 141.8 MHz at 1.2 V, at least 228.7 MHz at 1.8 V). The schematic view's noise
+lies within 0.2 % of the extracted one at every corner (21.97 to 26.71 nV/rtHz).
+
 ## Crossings of the ranges
 
 `make crossings` runs the filter's shortest benches once (one sample, extracted core and drawn
