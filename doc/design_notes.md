@@ -364,7 +364,9 @@ instead of 200 us (Operating point taken from a transient). In the same period f
 fifth sign-off corner and the offset generator a sixth configuration. Two CI runs of the present
 design took 39.1 and 44.5 minutes (234 and 266 CPU minutes). In the first, 1574 s went to the rows
 of gmc_bpf, with 45 trims of about 143 s each under full load, and 693 s to its faults, where the INV1 fault's model bench
-trims at five corners in few parallel runs. The README's run-time table has each bench. Ten
+trims at five corners in few parallel runs. A third run, with the schematic view added (109 s for
+its im3 and noise rows), took 38.5 minutes (227 CPU minutes). The README's run-time table has
+each bench. Ten
 mismatch samples at four corners are the specification's, so the next lever is the trim itself.
 A code change still reloads the deck, which costs about 2.5 s a step and could become an alter of
 two select sources; it was written but not run, and is not in the design.
