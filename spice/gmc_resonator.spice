@@ -46,8 +46,9 @@ xc2n1 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
 xc2n2 node2_n vss sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
 
 * Estimated wire loads, from Magic's extraction of layout/gmc_resonator.tcl at nominal wiring
-* capacitance, p and n averaged, couplings under 1 fF left out. They are not drawn, so make
-* writes the LVS netlist without the Cwire lines; renew them when the layout changes.
+* capacitance, p and n averaged, couplings under 1 fF left out. The layout holds them as wiring,
+* not as devices, so make writes the LVS netlist without the Cwire lines. Renew them when the
+* layout changes.
 
 * node 1 wiring
 Cwire_n1p_vss out_p vss 79.6f

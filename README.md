@@ -159,8 +159,9 @@ sign-off tool `signoff`, which this project needs and does not contain. Only a r
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
-Build every netlist from the xschem sources, the trim logic image from the RTL and the layout of
-every drawn block (build/layout/NAME.gds, with Magic's output in build/layout/NAME.log) from its
+Build every netlist from the xschem sources, the core's LVS netlist (build/lvs/gmc_resonator.spice,
+its schematic without the estimated wire loads), the trim logic image from the RTL and the layout
+of every drawn block (build/layout/NAME.gds, with Magic's output in build/layout/NAME.log) from its
 Magic script:
 
     make
